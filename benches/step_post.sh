@@ -1,0 +1,17 @@
+#!/bin/sh
+# Step and switch figures
+set -e
+outputs=i_isrc20,i_isnk20,i_isnk10,i_isnk5,i_isnk2p5
+others=i_isrc20,i_isnk10,i_isnk5,i_isnk2p5
+
+# settle to 0.1% after the step up and the step down at 2 us
+for mode in 0 1; do
+  python3 scripts/settling.py --data "$SIGNOFF_DIR/step_event_$mode.dat" --final "$SIGNOFF_DIR/step_final_$mode.dat" \
+    --columns $outputs --band-pct 0.1 --start-time 2e-6 --name settle_us
+done
+
+# the other outputs while ISNK20's switch is open (2 us to 7 us) and after it recloses
+python3 scripts/excursion.py --data "$SIGNOFF_DIR/step_event_2.dat" --final "$SIGNOFF_DIR/step_final_2.dat" \
+  --columns $others --from 2e-6 --to 14e-6 --name switch_excursion_pct
+python3 scripts/settling.py --data "$SIGNOFF_DIR/step_event_2.dat" --final "$SIGNOFF_DIR/step_final_2.dat" \
+  --columns $outputs --band-pct 0.1 --start-time 7.01e-6 --after 7e-6 --name reclose_settle_us

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who saw only the
+requirements and the plan. A second review of the plan added cases R2-1 to
+R2-3. Each finding below was worked through by hand against the kit's model
+files; the table gives the case, the fix and the run that covers it. A run
+named here is a testbench of the ``guidor`` sign-off configuration, run by
+``signoff run signoff/guidor.toml`` at the tt, slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Impact ionization in the sunk series devices. At fast (ff, 3.6 V,
+       125 C) with a sunk pin at 3.2 V, a series device with 2.4 V across it
+       loses about 0.04% of its current to the substrate below the
+       equalized node, which no loop sees.
+     - blocks a row
+     - A protection NMOS with its gate at VDD (VPROT, from the EN buffer)
+       is stacked above every sunk series device, including the column's,
+       and keeps the series device under 1.7 V.
+     - ratio bench at fast, 3.6 V, top of the sink window (rows
+       current_change, ratio_error, ratio_error_2p5_hot); baseline bench
+       (the baseline keeps the effect)
+   * - DR-2
+     - Body effect on the series devices. At slow (ss, 2.7 V, -40 C) the
+       NMOS series gate sits near 2.3 V and MPS's gate below the floor of
+       an NMOS-input folded cascode, so either amplifier leaves saturation.
+     - risks a row
+     - MPS sits in its own n-well tied to its source. Series devices are
+       sized for about 0.1 V of saturation voltage. The five amplifiers on
+       VGN have PMOS input pairs and A_up an NMOS pair.
+     - loops bench prints the smallest VDS in each amplifier's output
+       branch (headroom_*_v); ratio bench at slow, 2.7 V
+   * - DR-3
+     - A 20 um unit misses the 2.5 uA mismatch target: a ratio sigma of
+       0.38% to 0.49%, and a 30-sample estimate scatters by about 13%.
+     - risks a row
+     - The unit is three sg13_hv_nmos of 30 um by 10 um in series (L_eff
+       30 um, about 0.25% a unit).
+     - mismatch_sigma_2p5 (30 fixed-seed samples at tt); startup at every
+       corner for the larger gate load on VGN
+   * - DR-4
+     - At slow VDD ramps to exactly 2.7 V, so the instant VDD passes
+       2.7 V is never found and the start-up figure is missing.
+     - risks a row
+     - The clock starts at the first instant VDD reaches 2.7 V less 1 mV.
+     - unit test of the settling measurement with a ramp that ends exactly
+       at 2.7 V; startup at slow
+   * - DR-5
+     - Reclosing a sunk output's load switch returns MNM's channel charge
+       to VGN and moves every other output for about 1 us.
+     - minor
+     - Measured and stated, not removed, because any cure puts a leaky
+       path on a precision node.
+     - step bench (ISNK20's switch opens for 5 us); the datasheet states
+       the figure
+   * - DR-6
+     - At -40 C, 10 uV of VSS drop between MNR and a unit costs 0.012%,
+       and extraction (C only) never sees it.
+     - minor
+     - Bound of 8 uV, estimated by hand from the drawn VSS wiring.
+     - pending: the drawn core (gd_div1_layout)
+   * - DR-7
+     - The supply budget left out the folding branches of the folded
+       cascodes: about 260 uA, not 170 uA.
+     - minor
+     - Budget restated at 260 uA against the 400 uA limit.
+     - supply bench (row supply_current)
+   * - R2-1
+     - No bench takes EN low, so power-down and restart by EN could ship
+       broken, and a kick triggered only by the VDD ramp would pass.
+     - risks a row
+     - The start-up bench holds VDD, takes EN low for 20 us and high
+       again. It judges the settling after the EN edge by the same row,
+       and fails when the VDD current while disabled exceeds 1 uA or a
+       pin current exceeds 10 nA. The kicks are driven by the buffered
+       enable, so they act on both events.
+     - startup bench (two settle_us figures, idd_off_ua, pin_off_na)
+   * - R2-2
+     - Settling was measured against each output's own final value, so an
+       output stuck at a wrong current (a kick that never releases) would
+       pass.
+     - risks a row
+     - Each output's expected final value is taken from the enabled DC
+       solution at the same corner and bench voltage, and the settling
+       measurement fails when the end of the record lies outside the band.
+     - startup and step benches; unit tests of the settling measurement
+   * - R2-3
+     - err_2p5_pct was defined only as the signed mid-window error, which
+       would let a -0.3% error at 125 C pass the hot row.
+     - risks a row
+     - The ratio bench's err_2p5_pct is the largest absolute error of
+       ISNK2P5 over the whole window at both supply ends. The signed
+       mid-window value is printed by the match bench only.
+     - ratio bench (row ratio_error_2p5_hot); unit tests of the ratio
+       measurement

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Output ratio error"""
+
+import argparse
+
+import numpy as np
+
+import wrdata
+from wrdata import MeasurementError
+
+# output, ratio to IREF, bench voltage column
+OUTPUTS = [
+    ("isrc20", 1.0, "v_src"),
+    ("isnk20", 1.0, "v_snk"),
+    ("isnk10", 0.5, "v_snk"),
+    ("isnk5", 0.25, "v_snk"),
+    ("isnk2p5", 0.125, "v_snk"),
+]
+MIN_POINTS = 3
+
+
+def measure(path):
+    table = wrdata.read(path)
+    names = ["i_iref"] + ["i_" + output for output, _, _ in OUTPUTS] + ["v_src", "v_snk"]
+    data = table.columns(names)
+    if len(table) < MIN_POINTS:
+        raise MeasurementError(f"{path}: {len(table)} points, at least {MIN_POINTS} needed")
+
+    # check the reference
+    reference = data["i_iref"]
+    if np.any(reference <= 0):
+        index = int(np.argmax(reference <= 0))
+        raise MeasurementError(f"{path}: i_iref is {reference[index]:.6g} A at point {index + 1}, so no ratio is defined")
+
+    errors = {}
+    changes = {}
+    for output, ratio, voltage_name in OUTPUTS:
+        current = data["i_" + output]
+        voltage = data[voltage_name]
+
+        # take the worst absolute ratio error
+        errors[output] = float(np.max(np.abs(100 * (current / (ratio * reference) - 1))))
+
+        # scale the current change by its own window
+        span = float(voltage.max() - voltage.min())
+        if span <= 0:
+            raise MeasurementError(f"{path}: {voltage_name} does not move, so {output} has no current change per volt")
+        mean = float(current.mean())
+        if mean <= 0:
+            raise MeasurementError(f"{path}: mean of i_{output} is {mean:.6g} A, so its current change is undefined")
+        changes[output] = float((current.max() - current.min()) / mean * 100 / span)
+
+    return errors, changes
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Ratio error and current change of every output from DC sweeps.")
+    parser.add_argument("files", nargs="+", help="wrdata tables of the ratio sweeps")
+    args = parser.parse_args(argv)
+
+    worst_error = {output: 0.0 for output, _, _ in OUTPUTS}
+    worst_change = 0.0
+    for path in args.files:
+        errors, changes = measure(path)
+        for output in worst_error:
+            worst_error[output] = max(worst_error[output], errors[output])
+        worst_change = max(worst_change, max(changes.values()))
+
+        # log the file's worst
+        error_output = max(errors, key=errors.get)
+        change_output = max(changes, key=changes.get)
+        wrdata.note(f"{path}: worst error {errors[error_output]:.5f} % on {error_output}, "
+                    f"worst change {changes[change_output]:.5f} %/V on {change_output}")
+
+    figures = [
+        ("err_max_pct", max(worst_error.values())),
+        ("err_2p5_pct", worst_error["isnk2p5"]),
+        ("dI_pct_per_v", worst_change),
+    ]
+    figures += [(f"err_{output}_pct", worst_error[output]) for output in worst_error]
+    wrdata.report(figures)
+
+
+if __name__ == "__main__":
+    wrdata.run(main)
