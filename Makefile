@@ -23,7 +23,7 @@ spice/gd_baseline.sp: tools/mkbaseline.py
 	python3 tools/mkbaseline.py $@
 
 # generate each schematic from its device list
-xschem/%.sch: cells/%.py tools/mksch.py
+xschem/%.sch: cells/%.py cells/sink_parts.py tools/mksch.py
 	python3 tools/mksch.py $< $@
 
 # netlist each schematic as a subcircuit

@@ -1,6 +1,6 @@
 # Start-up and power-down
 
-TITLE = "gd_start: EN buffer, power-down and start-up kicks"
+TITLE = "Start-up and power-down"
 
 PORTS = [
     ("VDD", "inout"), ("VSS", "inout"), ("EN", "in"),

@@ -28,6 +28,8 @@ COLUMNS = 4
 
 
 def load_cell(path):
+    # let a cell import the shared parts beside it
+    sys.path.insert(0, str(path.resolve().parent))
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

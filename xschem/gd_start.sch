@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gd_start: EN buffer, power-down and start-up kicks} 0 -200 0 0 0.5 0.5 {}
+T {Start-up and power-down} 0 -200 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p0 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -300 40 0 0 {name=p1 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -300 80 0 0 {name=p2 lab=EN sim_pinnumber=3}
