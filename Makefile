@@ -6,7 +6,7 @@ CELLS := $(patsubst cells/%.py,%,$(wildcard cells/gd_*.py))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists schematics benches pytest signoff test clean
+.PHONY: all netlists schematics benches pytest signoff test crossings clean
 .DELETE_ON_ERROR:
 
 BENCHES := ratio match loops startup supply baseline step
@@ -51,6 +51,19 @@ signoff: netlists
 	done
 
 test: pytest signoff
+
+# the shortest benches at the crossings of the ranges, outside CI, recorded with failures
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := ratio loops startup
+crossings: netlists
+	@mkdir -p runs
+	@{ echo "# Written by make crossings on $$(date -u +%Y-%m-%d); rows as signoff sim prints them"; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	      echo "## $$bench at $$corner"; \
+	      signoff sim crossings/guidor_crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^row |exited|not measured'; \
+	    done; \
+	  done; } | tee runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 
 TITLE = "Reference column and amplifier bias"
 
-from sink_parts import amplifier, unit, wire_loads
+from sink_parts import bias_wire_loads, sunk_loop, wire_loads
 
 PORTS = [
     ("VDD", "inout"), ("VSS", "inout"), ("VGN", "in"), ("EN", "in"), ("ENB", "in"), ("VCOL", "inout"),
@@ -12,20 +12,9 @@ PORTS = [
 
 DEVICES = []
 
-# place MNC, eight units
-for index in range(1, 9):
-    DEVICES += unit(f"MNC{index}", "MD", "VGN")
-
-# Keep MNCS under 1.7 V at 3.6 V through the VGS of MNCP. Above about 2 V the hv NMOS adds impact
-# ionization current that leaves through the substrate, and no loop sees it.
-DEVICES += [
-    ("MNCS", "nmos", dict(d="SD", g="GCOL", s="MD", b="VSS"), dict(w="80u", l="1u", ng=8), "VDSsat near 0.1 V at 20 uA"),
-    ("MNCP", "nmos", dict(d="VCOL", g="VPROT", s="SD", b="VSS"), dict(w="12u", l="4u"), "VGS near 1.45 V at 20 uA"),
-]
-
-# add amplifier and Cc
-DEVICES += amplifier("GCOL", "VGN")
-DEVICES += [("CC", "cmim", dict(plus="GCOL", minus="VSS"), dict(w="31.6u", l="31.6u"), "dominant pole, 1.5 pF")]
+# equalize MNC, eight units, into the up mirror's diode
+DEVICES += sunk_loop([f"MNC{index}" for index in range(1, 9)], "GCOL", "VCOL",
+                     ("MNCS", dict(w="80u", l="1u", ng=8)), ("MNCP", dict(w="12u", l="4u")), "20 uA")
 
 # derive VBP from VGN
 # MBG is a short device, and its current follows the units only to within about 5% over the corners. Every tail
@@ -56,4 +45,4 @@ DEVICES += [
 
 # add wire loads
 DEVICES += wire_loads([("VGN", "150f"), ("MD", "50f"), ("VCOL", "100f"), ("VBN", "100f"), ("VCN", "100f")])
-DEVICES += [(f"CW{net}", "wire", dict(p=net, m="VDD"), dict(value="100f"), "estimated wire load") for net in ("VBP", "VCP")]
+DEVICES += bias_wire_loads("100f")

@@ -23,7 +23,7 @@ DEVICES = []
 
 # buffer the EN pin
 DEVICES += inverter("ENB", "EN", "ENB", "1u", "2u", "minimum length, light load")
-DEVICES += inverter("ENI", "ENB", "ENI", "1u", "2u", "drives the kick capacitors")
+DEVICES += inverter("ENI", "ENB", "ENI", "1u", "2u", "drives the bias enable and GUP hold")
 DEVICES += inverter("PROT", "ENB", "VPROT", "2u", "4u", "drives five protection gates")
 
 # hold every series device off while disabled
@@ -32,13 +32,6 @@ for gate in NMOS_GATES:
                     "long, so its leakage into the amplifier output stays low at 125 C"))
 DEVICES.append(("MOFFGUP", "pmos", dict(d="GUP", g="ENI", s="VDD", b="VDD"), dict(w="1u", l="1u"),
                 "long, so its leakage into the amplifier output stays low at 125 C"))
-
-# kick every series device on as the enable rises
-for gate in NMOS_GATES:
-    DEVICES.append((f"CK{gate}", "cmim", dict(plus=gate, minus="ENI"), dict(w="7u", l="7u"),
-                    "smallest MIM, 74 fF, a tenth of a step against Cc"))
-DEVICES.append(("CKGUP", "cmim", dict(plus="GUP", minus="ENB"), dict(w="7u", l="7u"),
-                "smallest MIM, pulls GUP down as ENB falls"))
 
 # wire loads on the enable nets
 DEVICES.append(("CWPROT", "wire", dict(p="VPROT", m="VSS"), dict(value="100f"), "estimated wire load, runs to five cells"))

@@ -30,3 +30,29 @@ def amplifier(output, reference):
 
 def wire_loads(nets):
     return [(f"CW{net}", "wire", dict(p=net, m="VSS"), dict(value=value), "estimated wire load") for net, value in nets]
+
+
+def sunk_loop(units, gate, pin, series, protection, current, reference="VGN"):
+    """Mirror units on the reference gate with their drain MD held at it through a series device."""
+    devices = []
+    for name in units:
+        devices += unit(name, "MD", reference)
+
+    # Keep the series device under 1.7 V at 3.6 V through the VGS of the protection device. Above about 2 V the
+    # hv NMOS adds impact ionization current that leaves through the substrate, and no loop sees it.
+    series_name, series_size = series
+    protection_name, protection_size = protection
+    devices += [
+        (series_name, "nmos", dict(d="SD", g=gate, s="MD", b="VSS"), series_size, f"VDSsat near 0.1 V at {current}"),
+        (protection_name, "nmos", dict(d=pin, g="VPROT", s="SD", b="VSS"), protection_size,
+         f"VGS near 1.45 V at {current}"),
+    ]
+
+    # add amplifier and Cc
+    devices += amplifier(gate, reference)
+    devices += [("CC", "cmim", dict(plus=gate, minus="VSS"), dict(w="31.6u", l="31.6u"), "dominant pole, 1.5 pF")]
+    return devices
+
+
+def bias_wire_loads(value):
+    return [(f"CW{net}", "wire", dict(p=net, m="VDD"), dict(value=value), "estimated wire load") for net in ("VBP", "VCP")]

@@ -1,30 +1,13 @@
 """Power-down script"""
 
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "power_down.py"
+from tables import run_script, write_table
+
 PINS = ["i_isrc20", "i_isnk20", "i_isnk10", "i_isnk5", "i_isnk2p5"]
 WINDOW = ["--from", 20e-6, "--to", 40e-6]
-
-
-def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def record(path, idd=(0.2e-6, 0.4e-6), pins=None, sign=1.0):
@@ -107,3 +90,7 @@ def test_fails_on_missing_or_garbled_input(tmp_path):
     fails(run("--data", garbled, *WINDOW)[0], "line 51")
 
     fails(run("--data", tmp_path / "absent.txt", *WINDOW)[0], "absent.txt")
+
+
+def run(*args):
+    return run_script("power_down.py", *args)

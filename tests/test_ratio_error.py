@@ -1,30 +1,13 @@
 """Ratio error script"""
 
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "ratio_error.py"
+from tables import run_script, write_table
+
 OUTPUTS = {"isrc20": 1.0, "isnk20": 1.0, "isnk10": 0.5, "isnk5": 0.25, "isnk2p5": 0.125}
 POINTS = 11
-
-
-def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def sweep(path, errors=None, slopes=None, reference=None, points=POINTS, opposite=False):
@@ -165,3 +148,7 @@ def test_fails_on_garbled_or_missing_file(tmp_path):
     path.write_text(path.read_text().replace("e-05", "e-0x", 1))
     fails(run(path)[0], "line 2")
     fails(run(sweep(tmp_path / "good.txt"), tmp_path / "absent.txt")[0], "absent.txt")
+
+
+def run(*args):
+    return run_script("ratio_error.py", *args)

@@ -1,32 +1,15 @@
 """Settling script"""
 
 import math
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "settling.py"
+from tables import run_script, write_table
+
 FINAL = 20e-6
 TAU = 1e-6
 SETTLE_US = 1e6 * TAU * math.log(200)
-
-
-def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.atleast_2d(np.column_stack([np.atleast_1d(columns[name]) for name in names]))
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def first_order(time, start, tau, final=FINAL):
@@ -173,3 +156,7 @@ def test_fails_on_garbled_data(tmp_path, record):
     fails(run("--data", untimed, *arguments)[0], "no column time")
 
     fails(run("--data", tmp_path / "absent.txt", *arguments)[0], "absent.txt")
+
+
+def run(*args):
+    return run_script("settling.py", *args)

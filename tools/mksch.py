@@ -22,8 +22,12 @@ PIN_OFFSETS = {
 
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
-COLUMN_PITCH = 520
-ROW_PITCH = 160
+# length of the wire from each pin to its label, away from the symbol
+STUB = 40
+SIDE_STUB = {"g": 60, "b": 110}
+
+COLUMN_PITCH = 640
+ROW_PITCH = 260
 COLUMNS = 4
 
 
@@ -63,10 +67,19 @@ def device_lines(index, device):
     lines = [f"C {{{symbol}}} {x} {y} 0 0 {{{chr(10).join(attrs)}}}"]
     for count, terminal in enumerate(terminals):
         dx, dy = PIN_OFFSETS[kind][terminal]
+        if dy:
+            sx, sy = 0, STUB if dy > 0 else -STUB
+        else:
+            length = SIDE_STUB.get(terminal, STUB)
+            sx, sy = length if dx > 0 else -length, 0
+        pin_x, pin_y = x + dx, y + dy
+        label_x, label_y = pin_x + sx, pin_y + sy
+        net = nets[terminal]
+        lines.append(f"N {pin_x} {pin_y} {label_x} {label_y} {{lab={net}}}")
         lines.append(
-            f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx < 0 else 0} "
-            f"{{name=l{index}_{count} sig_type=std_logic lab={nets[terminal]}}}")
-    lines.append(f"T {{{quote(comment)}}} {x + 60} {y + 40} 0 0 0.2 0.2 {{layer=4}}")
+            f"C {{devices/lab_pin.sym}} {label_x} {label_y} 0 {0 if sx < 0 or sx == 0 and sy < 0 else 1} "
+            f"{{name=l{index}_{count} sig_type=std_logic lab={net}}}")
+    lines.append(f"T {{{quote(comment)}}} {x - 80} {y + 95} 0 0 0.25 0.25 {{layer=4}}")
     return lines
 
 

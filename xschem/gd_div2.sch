@@ -22,275 +22,367 @@ ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l0_0 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l0_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l0_2 sig_type=std_logic lab=MH2U1_1}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l0_3 sig_type=std_logic lab=VSS}
-T {unit U, top of three} 60 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MH2U1B
+N 20 -30 20 -70 {lab=MD}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l0_0 sig_type=std_logic lab=MD}
+N -20 0 -80 0 {lab=VGN}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l0_1 sig_type=std_logic lab=VGN}
+N 20 30 20 70 {lab=MH2U1_1}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l0_2 sig_type=std_logic lab=MH2U1_1}
+N 20 0 130 0 {lab=VSS}
+C {devices/lab_pin.sym} 130 0 0 1 {name=l0_3 sig_type=std_logic lab=VSS}
+T {unit U, top of three} -80 95 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MH2U1B
 model=sg13_hv_nmos
 spiceprefix=X
 ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l1_0 sig_type=std_logic lab=MH2U1_1}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l1_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l1_2 sig_type=std_logic lab=MH2U1_2}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l1_3 sig_type=std_logic lab=VSS}
-T {unit U, middle} 580 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MH2U1C
+N 660 -30 660 -70 {lab=MH2U1_1}
+C {devices/lab_pin.sym} 660 -70 0 0 {name=l1_0 sig_type=std_logic lab=MH2U1_1}
+N 620 0 560 0 {lab=VGN}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l1_1 sig_type=std_logic lab=VGN}
+N 660 30 660 70 {lab=MH2U1_2}
+C {devices/lab_pin.sym} 660 70 0 1 {name=l1_2 sig_type=std_logic lab=MH2U1_2}
+N 660 0 770 0 {lab=VSS}
+C {devices/lab_pin.sym} 770 0 0 1 {name=l1_3 sig_type=std_logic lab=VSS}
+T {unit U, middle} 560 95 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MH2U1C
 model=sg13_hv_nmos
 spiceprefix=X
 ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l2_0 sig_type=std_logic lab=MH2U1_2}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l2_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l2_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l2_3 sig_type=std_logic lab=VSS}
-T {unit U, bottom} 1100 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MH2U2A
+N 1300 -30 1300 -70 {lab=MH2U1_2}
+C {devices/lab_pin.sym} 1300 -70 0 0 {name=l2_0 sig_type=std_logic lab=MH2U1_2}
+N 1260 0 1200 0 {lab=VGN}
+C {devices/lab_pin.sym} 1200 0 0 0 {name=l2_1 sig_type=std_logic lab=VGN}
+N 1300 30 1300 70 {lab=VSS}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=l2_2 sig_type=std_logic lab=VSS}
+N 1300 0 1410 0 {lab=VSS}
+C {devices/lab_pin.sym} 1410 0 0 1 {name=l2_3 sig_type=std_logic lab=VSS}
+T {unit U, bottom} 1200 95 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=MH2U2A
 model=sg13_hv_nmos
 spiceprefix=X
 ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l3_0 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l3_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l3_2 sig_type=std_logic lab=MH2U2_1}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l3_3 sig_type=std_logic lab=VSS}
-T {unit U, top of three} 1620 40 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MH2U2B
+N 1940 -30 1940 -70 {lab=MD}
+C {devices/lab_pin.sym} 1940 -70 0 0 {name=l3_0 sig_type=std_logic lab=MD}
+N 1900 0 1840 0 {lab=VGN}
+C {devices/lab_pin.sym} 1840 0 0 0 {name=l3_1 sig_type=std_logic lab=VGN}
+N 1940 30 1940 70 {lab=MH2U2_1}
+C {devices/lab_pin.sym} 1940 70 0 1 {name=l3_2 sig_type=std_logic lab=MH2U2_1}
+N 1940 0 2050 0 {lab=VSS}
+C {devices/lab_pin.sym} 2050 0 0 1 {name=l3_3 sig_type=std_logic lab=VSS}
+T {unit U, top of three} 1840 95 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MH2U2B
 model=sg13_hv_nmos
 spiceprefix=X
 ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l4_0 sig_type=std_logic lab=MH2U2_1}
-C {devices/lab_pin.sym} -20 160 0 1 {name=l4_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 20 190 0 0 {name=l4_2 sig_type=std_logic lab=MH2U2_2}
-C {devices/lab_pin.sym} 20 160 0 0 {name=l4_3 sig_type=std_logic lab=VSS}
-T {unit U, middle} 60 200 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=MH2U2C
+N 20 230 20 190 {lab=MH2U2_1}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l4_0 sig_type=std_logic lab=MH2U2_1}
+N -20 260 -80 260 {lab=VGN}
+C {devices/lab_pin.sym} -80 260 0 0 {name=l4_1 sig_type=std_logic lab=VGN}
+N 20 290 20 330 {lab=MH2U2_2}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l4_2 sig_type=std_logic lab=MH2U2_2}
+N 20 260 130 260 {lab=VSS}
+C {devices/lab_pin.sym} 130 260 0 1 {name=l4_3 sig_type=std_logic lab=VSS}
+T {unit U, middle} -80 355 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=MH2U2C
 model=sg13_hv_nmos
 spiceprefix=X
 ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_pin.sym} 540 130 0 0 {name=l5_0 sig_type=std_logic lab=MH2U2_2}
-C {devices/lab_pin.sym} 500 160 0 1 {name=l5_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l5_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 160 0 0 {name=l5_3 sig_type=std_logic lab=VSS}
-T {unit U, bottom} 580 200 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 160 0 0 {name=MS2
+N 660 230 660 190 {lab=MH2U2_2}
+C {devices/lab_pin.sym} 660 190 0 0 {name=l5_0 sig_type=std_logic lab=MH2U2_2}
+N 620 260 560 260 {lab=VGN}
+C {devices/lab_pin.sym} 560 260 0 0 {name=l5_1 sig_type=std_logic lab=VGN}
+N 660 290 660 330 {lab=VSS}
+C {devices/lab_pin.sym} 660 330 0 1 {name=l5_2 sig_type=std_logic lab=VSS}
+N 660 260 770 260 {lab=VSS}
+C {devices/lab_pin.sym} 770 260 0 1 {name=l5_3 sig_type=std_logic lab=VSS}
+T {unit U, bottom} 560 355 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 260 0 0 {name=MS2
 model=sg13_hv_nmos
 spiceprefix=X
 ng=2
 m=1
 w=20u
 l=1u}
-C {devices/lab_pin.sym} 1060 130 0 0 {name=l6_0 sig_type=std_logic lab=SD}
-C {devices/lab_pin.sym} 1020 160 0 1 {name=l6_1 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1060 190 0 0 {name=l6_2 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 1060 160 0 0 {name=l6_3 sig_type=std_logic lab=VSS}
-T {VDSsat near 0.1 V at 5 uA} 1100 200 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 160 0 0 {name=MP2
+N 1300 230 1300 190 {lab=SD}
+C {devices/lab_pin.sym} 1300 190 0 0 {name=l6_0 sig_type=std_logic lab=SD}
+N 1260 260 1200 260 {lab=G2}
+C {devices/lab_pin.sym} 1200 260 0 0 {name=l6_1 sig_type=std_logic lab=G2}
+N 1300 290 1300 330 {lab=MD}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l6_2 sig_type=std_logic lab=MD}
+N 1300 260 1410 260 {lab=VSS}
+C {devices/lab_pin.sym} 1410 260 0 1 {name=l6_3 sig_type=std_logic lab=VSS}
+T {VDSsat near 0.1 V at 5 uA} 1200 355 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 260 0 0 {name=MP2
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=3u
 l=4u}
-C {devices/lab_pin.sym} 1580 130 0 0 {name=l7_0 sig_type=std_logic lab=ISNK}
-C {devices/lab_pin.sym} 1540 160 0 1 {name=l7_1 sig_type=std_logic lab=VPROT}
-C {devices/lab_pin.sym} 1580 190 0 0 {name=l7_2 sig_type=std_logic lab=SD}
-C {devices/lab_pin.sym} 1580 160 0 0 {name=l7_3 sig_type=std_logic lab=VSS}
-T {VGS near 1.45 V at 5 uA} 1620 200 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MTAIL
+N 1940 230 1940 190 {lab=ISNK}
+C {devices/lab_pin.sym} 1940 190 0 0 {name=l7_0 sig_type=std_logic lab=ISNK}
+N 1900 260 1840 260 {lab=VPROT}
+C {devices/lab_pin.sym} 1840 260 0 0 {name=l7_1 sig_type=std_logic lab=VPROT}
+N 1940 290 1940 330 {lab=SD}
+C {devices/lab_pin.sym} 1940 330 0 1 {name=l7_2 sig_type=std_logic lab=SD}
+N 1940 260 2050 260 {lab=VSS}
+C {devices/lab_pin.sym} 2050 260 0 1 {name=l7_3 sig_type=std_logic lab=VSS}
+T {VGS near 1.45 V at 5 uA} 1840 355 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MTAIL
 model=sg13_hv_pmos
 spiceprefix=X
 ng=2
 m=1
 w=16u
 l=4u}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l8_0 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -20 320 0 1 {name=l8_1 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l8_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 320 0 0 {name=l8_3 sig_type=std_logic lab=VDD}
-T {tail 5 uA, VBP copy} 60 360 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MINF
+N 20 550 20 590 {lab=TAIL}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l8_0 sig_type=std_logic lab=TAIL}
+N -20 520 -80 520 {lab=VBP}
+C {devices/lab_pin.sym} -80 520 0 0 {name=l8_1 sig_type=std_logic lab=VBP}
+N 20 490 20 450 {lab=VDD}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l8_2 sig_type=std_logic lab=VDD}
+N 20 520 130 520 {lab=VDD}
+C {devices/lab_pin.sym} 130 520 0 1 {name=l8_3 sig_type=std_logic lab=VDD}
+T {tail 5 uA, VBP copy} -80 615 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=MINF
 model=sg13_hv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=10u
 l=4u}
-C {devices/lab_pin.sym} 540 350 0 0 {name=l9_0 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 500 320 0 1 {name=l9_1 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 540 290 0 0 {name=l9_2 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 540 320 0 0 {name=l9_3 sig_type=std_logic lab=TAIL}
-T {gm near 17 uS sets unity gain} 580 360 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 320 0 0 {name=MINR
+N 660 550 660 590 {lab=ON}
+C {devices/lab_pin.sym} 660 590 0 1 {name=l9_0 sig_type=std_logic lab=ON}
+N 620 520 560 520 {lab=MD}
+C {devices/lab_pin.sym} 560 520 0 0 {name=l9_1 sig_type=std_logic lab=MD}
+N 660 490 660 450 {lab=TAIL}
+C {devices/lab_pin.sym} 660 450 0 0 {name=l9_2 sig_type=std_logic lab=TAIL}
+N 660 520 770 520 {lab=TAIL}
+C {devices/lab_pin.sym} 770 520 0 1 {name=l9_3 sig_type=std_logic lab=TAIL}
+T {gm near 17 uS sets unity gain} 560 615 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=MINR
 model=sg13_hv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=10u
 l=4u}
-C {devices/lab_pin.sym} 1060 350 0 0 {name=l10_0 sig_type=std_logic lab=OND}
-C {devices/lab_pin.sym} 1020 320 0 1 {name=l10_1 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 1060 290 0 0 {name=l10_2 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1060 320 0 0 {name=l10_3 sig_type=std_logic lab=TAIL}
-T {matches MINF} 1100 360 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 320 0 0 {name=MSKO
+N 1300 550 1300 590 {lab=OND}
+C {devices/lab_pin.sym} 1300 590 0 1 {name=l10_0 sig_type=std_logic lab=OND}
+N 1260 520 1200 520 {lab=VGN}
+C {devices/lab_pin.sym} 1200 520 0 0 {name=l10_1 sig_type=std_logic lab=VGN}
+N 1300 490 1300 450 {lab=TAIL}
+C {devices/lab_pin.sym} 1300 450 0 0 {name=l10_2 sig_type=std_logic lab=TAIL}
+N 1300 520 1410 520 {lab=TAIL}
+C {devices/lab_pin.sym} 1410 520 0 1 {name=l10_3 sig_type=std_logic lab=TAIL}
+T {matches MINF} 1200 615 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 520 0 0 {name=MSKO
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=8u
 l=4u}
-C {devices/lab_pin.sym} 1580 290 0 0 {name=l11_0 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1540 320 0 1 {name=l11_1 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1580 350 0 0 {name=l11_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 320 0 0 {name=l11_3 sig_type=std_logic lab=VSS}
-T {folding sink 5 uA, VBN copy} 1620 360 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MSKD
+N 1940 490 1940 450 {lab=ON}
+C {devices/lab_pin.sym} 1940 450 0 0 {name=l11_0 sig_type=std_logic lab=ON}
+N 1900 520 1840 520 {lab=VBN}
+C {devices/lab_pin.sym} 1840 520 0 0 {name=l11_1 sig_type=std_logic lab=VBN}
+N 1940 550 1940 590 {lab=VSS}
+C {devices/lab_pin.sym} 1940 590 0 1 {name=l11_2 sig_type=std_logic lab=VSS}
+N 1940 520 2050 520 {lab=VSS}
+C {devices/lab_pin.sym} 2050 520 0 1 {name=l11_3 sig_type=std_logic lab=VSS}
+T {folding sink 5 uA, VBN copy} 1840 615 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MSKD
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=8u
 l=4u}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l12_0 sig_type=std_logic lab=OND}
-C {devices/lab_pin.sym} -20 480 0 1 {name=l12_1 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l12_2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l12_3 sig_type=std_logic lab=VSS}
-T {folding sink 5 uA, VBN copy} 60 520 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=MNCO
+N 20 750 20 710 {lab=OND}
+C {devices/lab_pin.sym} 20 710 0 0 {name=l12_0 sig_type=std_logic lab=OND}
+N -20 780 -80 780 {lab=VBN}
+C {devices/lab_pin.sym} -80 780 0 0 {name=l12_1 sig_type=std_logic lab=VBN}
+N 20 810 20 850 {lab=VSS}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l12_2 sig_type=std_logic lab=VSS}
+N 20 780 130 780 {lab=VSS}
+C {devices/lab_pin.sym} 130 780 0 1 {name=l12_3 sig_type=std_logic lab=VSS}
+T {folding sink 5 uA, VBN copy} -80 875 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 780 0 0 {name=MNCO
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=10u
 l=2u}
-C {devices/lab_pin.sym} 540 450 0 0 {name=l13_0 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 500 480 0 1 {name=l13_1 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 540 510 0 0 {name=l13_2 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 540 480 0 0 {name=l13_3 sig_type=std_logic lab=VSS}
-T {VDSsat near 0.12 V at 2.5 uA} 580 520 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 480 0 0 {name=MNCD
+N 660 750 660 710 {lab=G2}
+C {devices/lab_pin.sym} 660 710 0 0 {name=l13_0 sig_type=std_logic lab=G2}
+N 620 780 560 780 {lab=VCN}
+C {devices/lab_pin.sym} 560 780 0 0 {name=l13_1 sig_type=std_logic lab=VCN}
+N 660 810 660 850 {lab=ON}
+C {devices/lab_pin.sym} 660 850 0 1 {name=l13_2 sig_type=std_logic lab=ON}
+N 660 780 770 780 {lab=VSS}
+C {devices/lab_pin.sym} 770 780 0 1 {name=l13_3 sig_type=std_logic lab=VSS}
+T {VDSsat near 0.12 V at 2.5 uA} 560 875 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 780 0 0 {name=MNCD
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=10u
 l=2u}
-C {devices/lab_pin.sym} 1060 450 0 0 {name=l14_0 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l14_1 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 1060 510 0 0 {name=l14_2 sig_type=std_logic lab=OND}
-C {devices/lab_pin.sym} 1060 480 0 0 {name=l14_3 sig_type=std_logic lab=VSS}
-T {matches MNCO} 1100 520 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 480 0 0 {name=MPCO
+N 1300 750 1300 710 {lab=MIR}
+C {devices/lab_pin.sym} 1300 710 0 0 {name=l14_0 sig_type=std_logic lab=MIR}
+N 1260 780 1200 780 {lab=VCN}
+C {devices/lab_pin.sym} 1200 780 0 0 {name=l14_1 sig_type=std_logic lab=VCN}
+N 1300 810 1300 850 {lab=OND}
+C {devices/lab_pin.sym} 1300 850 0 1 {name=l14_2 sig_type=std_logic lab=OND}
+N 1300 780 1410 780 {lab=VSS}
+C {devices/lab_pin.sym} 1410 780 0 1 {name=l14_3 sig_type=std_logic lab=VSS}
+T {matches MNCO} 1200 875 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 780 0 0 {name=MPCO
 model=sg13_hv_pmos
 spiceprefix=X
 ng=2
 m=1
 w=20u
 l=2u}
-C {devices/lab_pin.sym} 1580 510 0 0 {name=l15_0 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1540 480 0 1 {name=l15_1 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1580 450 0 0 {name=l15_2 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1580 480 0 0 {name=l15_3 sig_type=std_logic lab=VDD}
-T {VDSsat near 0.12 V at 2.5 uA} 1620 520 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPCD
+N 1940 810 1940 850 {lab=G2}
+C {devices/lab_pin.sym} 1940 850 0 1 {name=l15_0 sig_type=std_logic lab=G2}
+N 1900 780 1840 780 {lab=VCP}
+C {devices/lab_pin.sym} 1840 780 0 0 {name=l15_1 sig_type=std_logic lab=VCP}
+N 1940 750 1940 710 {lab=OP}
+C {devices/lab_pin.sym} 1940 710 0 0 {name=l15_2 sig_type=std_logic lab=OP}
+N 1940 780 2050 780 {lab=VDD}
+C {devices/lab_pin.sym} 2050 780 0 1 {name=l15_3 sig_type=std_logic lab=VDD}
+T {VDSsat near 0.12 V at 2.5 uA} 1840 875 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPCD
 model=sg13_hv_pmos
 spiceprefix=X
 ng=2
 m=1
 w=20u
 l=2u}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l16_0 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} -20 640 0 1 {name=l16_1 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l16_2 sig_type=std_logic lab=OPD}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l16_3 sig_type=std_logic lab=VDD}
-T {matches MPCO} 60 680 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 640 0 0 {name=MPTO
+N 20 1070 20 1110 {lab=MIR}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l16_0 sig_type=std_logic lab=MIR}
+N -20 1040 -80 1040 {lab=VCP}
+C {devices/lab_pin.sym} -80 1040 0 0 {name=l16_1 sig_type=std_logic lab=VCP}
+N 20 1010 20 970 {lab=OPD}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l16_2 sig_type=std_logic lab=OPD}
+N 20 1040 130 1040 {lab=VDD}
+C {devices/lab_pin.sym} 130 1040 0 1 {name=l16_3 sig_type=std_logic lab=VDD}
+T {matches MPCO} -80 1135 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1040 0 0 {name=MPTO
 model=sg13_hv_pmos
 spiceprefix=X
 ng=2
 m=1
 w=20u
 l=2u}
-C {devices/lab_pin.sym} 540 670 0 0 {name=l17_0 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 500 640 0 1 {name=l17_1 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 540 610 0 0 {name=l17_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 540 640 0 0 {name=l17_3 sig_type=std_logic lab=VDD}
-T {VDSsat near 0.12 V at 2.5 uA} 580 680 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 640 0 0 {name=MPTD
+N 660 1070 660 1110 {lab=OP}
+C {devices/lab_pin.sym} 660 1110 0 1 {name=l17_0 sig_type=std_logic lab=OP}
+N 620 1040 560 1040 {lab=MIR}
+C {devices/lab_pin.sym} 560 1040 0 0 {name=l17_1 sig_type=std_logic lab=MIR}
+N 660 1010 660 970 {lab=VDD}
+C {devices/lab_pin.sym} 660 970 0 0 {name=l17_2 sig_type=std_logic lab=VDD}
+N 660 1040 770 1040 {lab=VDD}
+C {devices/lab_pin.sym} 770 1040 0 1 {name=l17_3 sig_type=std_logic lab=VDD}
+T {VDSsat near 0.12 V at 2.5 uA} 560 1135 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1040 0 0 {name=MPTD
 model=sg13_hv_pmos
 spiceprefix=X
 ng=2
 m=1
 w=20u
 l=2u}
-C {devices/lab_pin.sym} 1060 670 0 0 {name=l18_0 sig_type=std_logic lab=OPD}
-C {devices/lab_pin.sym} 1020 640 0 1 {name=l18_1 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 1060 610 0 0 {name=l18_2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 640 0 0 {name=l18_3 sig_type=std_logic lab=VDD}
-T {matches MPTO} 1100 680 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1560 640 0 0 {name=CC
+N 1300 1070 1300 1110 {lab=OPD}
+C {devices/lab_pin.sym} 1300 1110 0 1 {name=l18_0 sig_type=std_logic lab=OPD}
+N 1260 1040 1200 1040 {lab=MIR}
+C {devices/lab_pin.sym} 1200 1040 0 0 {name=l18_1 sig_type=std_logic lab=MIR}
+N 1300 1010 1300 970 {lab=VDD}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l18_2 sig_type=std_logic lab=VDD}
+N 1300 1040 1410 1040 {lab=VDD}
+C {devices/lab_pin.sym} 1410 1040 0 1 {name=l18_3 sig_type=std_logic lab=VDD}
+T {matches MPTO} 1200 1135 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1920 1040 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
 m=1
 w=31.6u
 l=31.6u}
-C {devices/lab_pin.sym} 1560 610 0 0 {name=l19_0 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1560 670 0 0 {name=l19_1 sig_type=std_logic lab=VSS}
-T {dominant pole, 1.5 pF} 1620 680 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 0 800 0 0 {name=CWVGN
+N 1920 1010 1920 970 {lab=G2}
+C {devices/lab_pin.sym} 1920 970 0 0 {name=l19_0 sig_type=std_logic lab=G2}
+N 1920 1070 1920 1110 {lab=VSS}
+C {devices/lab_pin.sym} 1920 1110 0 1 {name=l19_1 sig_type=std_logic lab=VSS}
+T {dominant pole, 1.5 pF} 1840 1135 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 0 1300 0 0 {name=CWVGN
 m=1
 value=150f}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l20_0 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l20_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 60 840 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 520 800 0 0 {name=CWMD
+N 0 1270 0 1230 {lab=VGN}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l20_0 sig_type=std_logic lab=VGN}
+N 0 1330 0 1370 {lab=VSS}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=l20_1 sig_type=std_logic lab=VSS}
+T {estimated wire load} -80 1395 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 640 1300 0 0 {name=CWMD
 m=1
 value=50f}
-C {devices/lab_pin.sym} 520 770 0 0 {name=l21_0 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 520 830 0 0 {name=l21_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 580 840 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 1040 800 0 0 {name=CWISNK
+N 640 1270 640 1230 {lab=MD}
+C {devices/lab_pin.sym} 640 1230 0 0 {name=l21_0 sig_type=std_logic lab=MD}
+N 640 1330 640 1370 {lab=VSS}
+C {devices/lab_pin.sym} 640 1370 0 1 {name=l21_1 sig_type=std_logic lab=VSS}
+T {estimated wire load} 560 1395 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 1280 1300 0 0 {name=CWISNK
 m=1
 value=100f}
-C {devices/lab_pin.sym} 1040 770 0 0 {name=l22_0 sig_type=std_logic lab=ISNK}
-C {devices/lab_pin.sym} 1040 830 0 0 {name=l22_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1100 840 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 1560 800 0 0 {name=CWVBN
+N 1280 1270 1280 1230 {lab=ISNK}
+C {devices/lab_pin.sym} 1280 1230 0 0 {name=l22_0 sig_type=std_logic lab=ISNK}
+N 1280 1330 1280 1370 {lab=VSS}
+C {devices/lab_pin.sym} 1280 1370 0 1 {name=l22_1 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1200 1395 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 1920 1300 0 0 {name=CWVBN
 m=1
 value=30f}
-C {devices/lab_pin.sym} 1560 770 0 0 {name=l23_0 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1560 830 0 0 {name=l23_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1620 840 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 0 960 0 0 {name=CWVCN
+N 1920 1270 1920 1230 {lab=VBN}
+C {devices/lab_pin.sym} 1920 1230 0 0 {name=l23_0 sig_type=std_logic lab=VBN}
+N 1920 1330 1920 1370 {lab=VSS}
+C {devices/lab_pin.sym} 1920 1370 0 1 {name=l23_1 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1840 1395 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 0 1560 0 0 {name=CWVCN
 m=1
 value=30f}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l24_0 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 0 990 0 0 {name=l24_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 60 1000 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 520 960 0 0 {name=CWVBP
+N 0 1530 0 1490 {lab=VCN}
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l24_0 sig_type=std_logic lab=VCN}
+N 0 1590 0 1630 {lab=VSS}
+C {devices/lab_pin.sym} 0 1630 0 1 {name=l24_1 sig_type=std_logic lab=VSS}
+T {estimated wire load} -80 1655 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 640 1560 0 0 {name=CWVBP
 m=1
 value=30f}
-C {devices/lab_pin.sym} 520 930 0 0 {name=l25_0 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 520 990 0 0 {name=l25_1 sig_type=std_logic lab=VDD}
-T {estimated wire load} 580 1000 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 1040 960 0 0 {name=CWVCP
+N 640 1530 640 1490 {lab=VBP}
+C {devices/lab_pin.sym} 640 1490 0 0 {name=l25_0 sig_type=std_logic lab=VBP}
+N 640 1590 640 1630 {lab=VDD}
+C {devices/lab_pin.sym} 640 1630 0 1 {name=l25_1 sig_type=std_logic lab=VDD}
+T {estimated wire load} 560 1655 0 0 0.25 0.25 {layer=4}
+C {devices/capa.sym} 1280 1560 0 0 {name=CWVCP
 m=1
 value=30f}
-C {devices/lab_pin.sym} 1040 930 0 0 {name=l26_0 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1040 990 0 0 {name=l26_1 sig_type=std_logic lab=VDD}
-T {estimated wire load} 1100 1000 0 0 0.2 0.2 {layer=4}
+N 1280 1530 1280 1490 {lab=VCP}
+C {devices/lab_pin.sym} 1280 1490 0 0 {name=l26_0 sig_type=std_logic lab=VCP}
+N 1280 1590 1280 1630 {lab=VDD}
+C {devices/lab_pin.sym} 1280 1630 0 1 {name=l26_1 sig_type=std_logic lab=VDD}
+T {estimated wire load} 1200 1655 0 0 0.25 0.25 {layer=4}
