@@ -8,11 +8,13 @@ Ven en_drv 0 {vdd}
 Vsw sw 0 {vdd}
 Vswb swb 0 0
 
-* bench voltages: x runs over the window, dir picks together (0) or opposite (1)
+* Run the bench voltages 0.1 V past both ends of each window, so that the pin covers the
+* whole window behind the switch and 1 kOhm. x runs over the sweep, dir picks together (0)
+* or opposite (1).
 Vx x 0 0
 Vdir dir 0 0
-Bsrc vb_src 0 V = 0.4 + (V(dir)*(1-V(x)) + (1-V(dir))*V(x))*({vdd}-1.8)
-Bsnk vb_snk 0 V = 1.4 + V(x)*({vdd}-1.8)
+Bsrc vb_src 0 V = 0.3 + (V(dir)*(1-V(x)) + (1-V(dir))*V(x))*({vdd}-1.6)
+Bsnk vb_snk 0 V = 1.3 + V(x)*({vdd}-1.6)
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
 xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb tb_fixture

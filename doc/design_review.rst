@@ -67,7 +67,7 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        and extraction (C only) never sees it.
      - minor
      - Bound of 8 uV, estimated by hand from the drawn VSS wiring.
-     - pending: the drawn core (gd_div1_layout)
+     - pending row vss_drop_estimate, which waits for the drawn core
    * - DR-7
      - The supply budget left out the folding branches of the folded
        cascodes: about 260 uA, not 170 uA.

@@ -31,19 +31,19 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series (an effective lengt
 
 ## Results
 
-Every figure below was made by `signoff run signoff/guidor.toml` on 2026-12-25 on the schematic netlists (every block as transistors, with estimated wire loads, nothing drawn or extracted yet). The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C.
+Every figure below was made by `signoff run signoff/guidor.toml` on 2026-12-25 on the schematic netlists (every block as transistors, with estimated wire loads, nothing drawn or extracted yet). The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Systematic ratio error, every output, tt | at most 0.05% | 0.00013% | tt | met on the schematic |
 | Systematic ratio error, every output, every corner and supply | at most 0.05% | 0.00051% | fast, 3.6 V | met on the schematic |
 | Ratio error of the 2.5 uA output at 125 C | at most 0.05% | 0.00031% | fast, 3.6 V | met on the schematic |
-| Output current change across the window | at most 0.02%/V | 0.000096%/V | fast, 3.6 V | met on the schematic |
+| Output current change across the window | at most 0.02%/V | 0.000087%/V | fast, 3.6 V | met on the schematic |
 | Ratio error sigma of the 2.5 uA output, 30 fixed-seed samples | at most 0.5% | 0.23% | tt | met on the schematic |
 | Phase margin of each loop with its load | at least 50 deg | 77.0 deg | fast | met on the schematic |
 | Start-up after a 10 us VDD ramp, and after EN returns high | at most 20 us | 3.43 us | fast | met on the schematic |
 | Supply current at tt | at most 400 uA | 134 uA | tt | met on the schematic |
-| Baseline cascode mirror error over GUIDOR's | at least 1 | 12.6 | fast, 2.7 V | met on the schematic |
+| Baseline cascode mirror error over GUIDOR's | at least 1 | 17.5 | fast, 2.7 V | met on the schematic |
 | Model against transistors | within 0.02% | | | not built yet (pending) |
 | Stretch: systematic ratio error | at most 0.01% | 0.00051% | fast, 3.6 V | met on the schematic |
 | Stretch: settling after a 1 V output step | at most 2 us | 0.14 us | fast | met on the schematic |
@@ -51,7 +51,7 @@ Every figure below was made by `signoff run signoff/guidor.toml` on 2026-12-25 o
 | VDD current with EN low | at most 1 uA | 0.017 uA | fast | met on the schematic |
 | Output pin current with EN low | at most 10 nA | 2.5 nA | fast | met on the schematic |
 
-When one sunk output's load switch opens for 5 us and closes again, the other outputs move by up to 35% and settle to 0.1% within 2.7 us of the reclosure at tt (the `step` testbench, `switch_excursion_pct` and `reclose_settle_us`). This is the channel charge of MNM returned to VGN, and it is stated rather than removed, because any cure would put a leaky path on a precision node.
+The step testbench steps every bench voltage by 1 V, or across the whole window where it is narrower (0.9 V at 2.7 V). When one sunk output's load switch opens for 5 us and closes again, the other outputs move by up to 35% and settle to 0.1% within 2.7 us of the reclosure at tt (24% and 2.5 us at slow, 33% and 3.2 us at fast, from the same sign-off run's `step` testbench, figures `switch_excursion_pct` and `reclose_settle_us`). This is the channel charge of MNM returned to VGN, and it is stated rather than removed, because any cure would put a leaky path on a precision node.
 
 The sign-off verdict is SIGNOFF OPEN. The rows and parts not built yet are listed in `signoff/pending`, which every run prints. They are the Verilog-A model and its row, the drawn cells gd_up and gd_div1 with their extracted runs, the planted faults and the datasheet.
 
@@ -87,7 +87,7 @@ make          # netlist every cell and run every testbench once at tt
 make test     # the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make crossings` runs the ratio, loops and startup testbenches at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner). It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`.
+`make crossings` runs the ratio, loops and startup testbenches at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner). It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`. Its run of 2026-12-25 met every row at all six corners, with a worst ratio error of 0.00051%, a worst phase margin of 76.5 deg and a worst start-up of 3.50 us.
 
 ## Repository
 
@@ -102,4 +102,5 @@ make test     # the measurement tests, then signoff run on each configuration in
 | `tests/` | pytest tests of the measurement scripts |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration for `make crossings` |
+| `runs/` | Recorded results of the longer runs, written by their make targets |
 | `doc/` | The design review table and the design notes |
