@@ -45,6 +45,7 @@ pytest:
 
 # the whole sign-off on every configuration
 signoff: netlists
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
