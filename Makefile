@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 .PHONY: all netlists schematics benches pytest signoff test crossings clean
 .DELETE_ON_ERROR:
 
-BENCHES := ratio match loops startup supply baseline step
+BENCHES := ratio match loops startup supply baseline step rails
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -1,6 +1,6 @@
 * GUIDOR testbench fixture
 
-* closed transmission gate, 5 pF and 1 kOhm to the bench voltage
+* load a pin through a closed transmission gate, 5 pF and 1 kOhm to the bench voltage
 .subckt tb_load pin vb gn gp vdd
 XMN pin gn nd 0 sg13_hv_nmos w=10u l=0.45u ng=2
 XMP pin gp nd vdd sg13_hv_pmos w=20u l=0.4u ng=4
@@ -8,23 +8,23 @@ XC nd 0 cap_cmim w=57.7u l=57.7u
 XR nd vb 0 rppd w=2u l=7.47u b=0
 .ends tb_load
 
-* reference source, enable drive and output loads, with an ammeter on every pin
+* drive the reference and the enable, and load every output, with an ammeter on every pin
 .subckt tb_fixture vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb
 
-* reference current with 1 MOhm and 2 pF, measured at the pin
+* feed the reference current with 1 MOhm and 2 pF, measured at the pin
 Iref 0 ref_net dc 20u
 XRref ref_net 0 0 rhigh w=1u l=676u b=0
 XCref ref_net 0 cap_cmim w=36.5u l=36.5u
 Vm_iref ref_net iref 0
 
-* enable through 1 kOhm
+* drive EN through 1 kOhm
 XRen en_drv en 0 rppd w=2u l=7.47u b=0
 
-* sourced output
+* load the sourced output
 Vm_isrc20 isrc20 ld_isrc20 0
 Xld_isrc20 ld_isrc20 vb_src vdd 0 vdd tb_load
 
-* sunk outputs, the 20 uA one with a switch that the bench can open
+* load the sunk outputs, the 20 uA one through a switch that the bench can open
 Vm_isnk20 ld_isnk20 isnk20 0
 Xld_isnk20 ld_isnk20 vb_snk sw swb vdd tb_load
 Vm_isnk10 ld_isnk10 isnk10 0

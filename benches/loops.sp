@@ -39,7 +39,7 @@ set cells = ( xref xup xdown xdiv1 xdiv2 xdiv3 )
 foreach position 0 0.5 1
   alter Vx dc = $position
 
-  * smallest VDS in each amplifier's output branch
+  * print the smallest VDS in each amplifier's output branch
   op
   let k = 1
   foreach g $loops
@@ -54,7 +54,7 @@ foreach position 0 0.5 1
     let k = k + 1
   end
 
-  * closed, then opened at the mirror drain
+  * inject with the loop closed, then opened at the mirror drain
   foreach g $loops
     alter @iinj_{$g}[acmag] = 1
     ac dec 40 100 1g

@@ -16,7 +16,7 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb 
 .control
 op
 
-* signed errors of every output, the 2.5 uA one judged
+* print the signed error of every output, the 2.5 uA one judged
 let ref = i(v.xfix.vm_iref)
 let err_2p5_pct = (i(v.xfix.vm_isnk2p5)/(0.125*ref) - 1)*100
 let err_5_pct = (i(v.xfix.vm_isnk5)/(0.25*ref) - 1)*100

@@ -31,7 +31,7 @@ foreach gate 0 1
     reset
     tran 20n 40u
 
-    * ratio error of every output at the end of the record
+    * take the ratio error of every output at the end of the record
     let last = length(time) - 1
     let ref = i(v.xfix.vm_iref)[last]
     let errors = vector(5)

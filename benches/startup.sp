@@ -13,7 +13,7 @@ Ben en_drv 0 V = V(vdd) * (V(mode) > 0.5 ? V(encycle) : 1)
 Vsw sw 0 {vdd}
 Vswb swb 0 0
 
-* bench voltages at mid-window, following the supply as an on-chip load would
+* hold the bench voltages at mid-window, following the supply as an on-chip load would
 Bsrc vb_src 0 V = max(0, 0.4 + 0.5*(V(vdd)-1.8))
 Bsnk vb_snk 0 V = max(0, 1.4 + 0.5*(V(vdd)-1.8))
 
@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) i(vm_vdd) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
-* expected final values from the enabled DC solution
+* take the expected final values from the enabled DC solution
 op
 let i_isrc20 = i(v.xfix.vm_isrc20)
 let i_isnk20 = i(v.xfix.vm_isnk20)

@@ -33,7 +33,7 @@ save i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isn
 foreach mode 0 1 2
   alter Vmode dc = $mode
 
-  * expected final values from the DC solution after the event
+  * take the expected final values from the DC solution after the event
   op
   let i_isrc20 = i(v.xfix.vm_isrc20)
   let i_isnk20 = i(v.xfix.vm_isnk20)
@@ -42,7 +42,7 @@ foreach mode 0 1 2
   let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
   wrdata step_final_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-  * the event itself
+  * run the event itself
   tran 5n 14u
   let i_isrc20 = i(v.xfix.vm_isrc20)
   let i_isnk20 = i(v.xfix.vm_isnk20)

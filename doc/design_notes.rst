@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each note records a failure met while designing GUIDOR, its cause and its
-fix. Figures were taken from plain ngspice runs on the netlists that
-``make netlists`` builds, unless a note names a ``signoff`` run.
+fix. Unless a note names a testbench of the project, its figures come from
+scratch ngspice testbenches that were run on the cells' netlists while the
+cells were designed, with ideal sources standing in for the neighbouring
+cells. Those scratch testbenches are not kept in the project.
 
 Dead and latched states
 -----------------------
@@ -21,8 +23,9 @@ bias are alive, so no kick is needed to resolve one.
 The start-up cell therefore holds every series device off while EN is low
 (NMOS series gates at VSS, the gate of MPS at VDD) and releases them when EN
 rises, together with the bias. The first cut also had a 74 fF cap_cmim from
-the buffered enable to every amplifier output as a kick. Removing them moved
-the start-up figure at slow from 2.974 us to 2.973 us, so they were taken
+the buffered enable to every amplifier output as a kick. The ``startup``
+testbench (``signoff sim signoff/guidor.toml startup --corner slow``) gave
+2.974 us with them and 2.973 us on a copy without them, so they were taken
 out. The restart is limited instead by VGN. When the six loops turn on at
 once, their mirror drains rise from 0 V to VGN and couple charge into it, so
 every output overshoots by about 40% and recovers with MNR's time constant

@@ -60,8 +60,10 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - minor
      - Measured and stated, not removed, because any cure puts a leaky
        path on a precision node.
-     - step bench (ISNK20's switch opens for 5 us); the datasheet states
-       the figure
+     - step bench (ISNK20's switch opens for 5 us). The sign-off run of
+       2026-12-25 measured 24% to 35% on the other outputs and 2.5 us to
+       3.2 us to settle to 0.1%, which the README states. The datasheet is
+       pending.
    * - DR-6
      - At -40 C, 10 uV of VSS drop between MNR and a unit costs 0.012%,
        and extraction (C only) never sees it.
