@@ -11,6 +11,10 @@ UNIT = dict(w="40u", l="4u", ng=4)
 COPY_N = dict(w="8u", l="4u", ng=1)
 COPY_P = dict(w="16u", l="4u", ng=2)
 FOLD_P = dict(w="32u", l="2u", ng=4)
+# one size a matched pair
+PAIR = dict(w="4u", l="10u", ng=1)
+CASCODE = dict(w="20u", l="1u", ng=2)
+MIRROR_N = dict(w="10u", l="2u", ng=1)
 
 
 # repeat one unit for the common-centroid array
@@ -30,9 +34,9 @@ DEVICES = [
      "VSDsat near 0.1 V at 20 uA"),
 
     # input pair and tail
-    ("MN1", "nmos", dict(d="FOLD", g="VCOL", s="TAIL", b="VSS"), dict(w="4u", l="10u", ng=1),
+    ("MN1", "nmos", dict(d="FOLD", g="VCOL", s="TAIL", b="VSS"), dict(PAIR),
      "long pair, gm near 13 uS for 1.3 MHz unity gain"),
-    ("MN2", "nmos", dict(d="OP", g="MD", s="TAIL", b="VSS"), dict(w="4u", l="10u", ng=1),
+    ("MN2", "nmos", dict(d="OP", g="MD", s="TAIL", b="VSS"), dict(PAIR),
      "long pair, gm near 13 uS for 1.3 MHz unity gain"),
     ("MNT", "nmos", dict(d="TAIL", g="VBN", s="VSS", b="VSS"), dict(COPY_N), "tail, 5 uA"),
 
@@ -43,19 +47,19 @@ DEVICES = [
     ("MPF2", "pmos", dict(d="OP", g="PF", s="VDD", b="VDD"), dict(FOLD_P), "folding source, VSDsat 0.12 V at slow"),
 
     # PMOS cascodes
-    ("MPC1", "pmos", dict(d="NGATE", g="CASP", s="FOLD", b="VDD"), dict(w="20u", l="1u", ng=2),
+    ("MPC1", "pmos", dict(d="NGATE", g="CASP", s="FOLD", b="VDD"), dict(CASCODE),
      "cascode, small VSDsat at 2.5 uA"),
-    ("MPC2", "pmos", dict(d="GUP", g="CASP", s="OP", b="VDD"), dict(w="20u", l="1u", ng=2),
+    ("MPC2", "pmos", dict(d="GUP", g="CASP", s="OP", b="VDD"), dict(CASCODE),
      "cascode, small VSDsat at 2.5 uA"),
 
     # NMOS cascode mirror
-    ("MNC1", "nmos", dict(d="NGATE", g="CASN", s="NBOT", b="VSS"), dict(w="20u", l="1u", ng=2),
+    ("MNC1", "nmos", dict(d="NGATE", g="CASN", s="NBOT", b="VSS"), dict(CASCODE),
      "cascode, small VDSsat at 2.5 uA"),
-    ("MNC2", "nmos", dict(d="GUP", g="CASN", s="ON", b="VSS"), dict(w="20u", l="1u", ng=2),
+    ("MNC2", "nmos", dict(d="GUP", g="CASN", s="ON", b="VSS"), dict(CASCODE),
      "cascode, small VDSsat at 2.5 uA"),
-    ("MNB1", "nmos", dict(d="NBOT", g="NGATE", s="VSS", b="VSS"), dict(w="10u", l="2u", ng=1),
+    ("MNB1", "nmos", dict(d="NBOT", g="NGATE", s="VSS", b="VSS"), dict(MIRROR_N),
      "mirror, VDSsat near 0.1 V at 2.5 uA"),
-    ("MNB2", "nmos", dict(d="ON", g="NGATE", s="VSS", b="VSS"), dict(w="10u", l="2u", ng=1),
+    ("MNB2", "nmos", dict(d="ON", g="NGATE", s="VSS", b="VSS"), dict(MIRROR_N),
      "mirror, VDSsat near 0.1 V at 2.5 uA"),
 
     # cascode bias

@@ -62,7 +62,7 @@ The sign-off verdict is SIGNOFF OPEN. The rows and parts not built yet are liste
 | VDD | supply | 2.7 V to 3.6 V |
 | VSS | ground | |
 | EN | input | High enables. VDD-level CMOS |
-| IREF | input | 20 uA sunk into the IP. The pin sits at the VGS of MNR, 0.69 V to 0.89 V |
+| IREF | input | 20 uA sunk into the IP. The pin sits at the VGS of MNR, 0.69 V at fast to 0.89 V at slow (scratch ngspice runs of one unit at 2.5 uA, not a project testbench) |
 | ISRC20 | output | Sourced 20 uA. Compliance 0.4 V to VDD-1.4 V |
 | ISNK20, ISNK10, ISNK5, ISNK2P5 | output | Sunk 20, 10, 5 and 2.5 uA. Compliance 1.4 V to VDD-0.4 V |
 
