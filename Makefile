@@ -5,15 +5,18 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst cells/%.py,%,$(wildcard cells/gd_*.py))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+DRAWN := gd_up gd_div1
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: all netlists schematics benches pytest signoff test crossings clean
+.PHONY: all netlists schematics layout pictures benches pytest signoff test crossings loop-injection clean
 .DELETE_ON_ERROR:
 
 BENCHES := ratio match loops startup supply baseline step rails
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists benches
+all: netlists layout benches
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS) spice/gd_baseline.sp
@@ -33,8 +36,18 @@ build/spice/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# draw each core cell with the kit's devices
+layout: $(LAYOUTS)
+build/gds/%.gds: layout/%.py layout/kit.py
+	python3 layout/$*.py $@
+
+# picture of each drawn cell
+pictures: $(PICTURES)
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
 # run every bench once at typical, printing its figures
-benches: netlists
+benches: netlists layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/guidor.toml $$bench --corner tt || exit 1; \
@@ -44,7 +57,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the whole sign-off on every configuration
-signoff: netlists
+signoff: netlists layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -56,7 +69,7 @@ test: pytest signoff
 # the shortest benches at the crossings of the ranges, outside CI, recorded with failures
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := ratio loops startup
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p runs
 	@{ echo "# Written by make crossings on $$(date -u +%Y-%m-%d); rows as signoff sim prints them"; \
 	  for corner in $(CROSSING_CORNERS); do \
@@ -65,6 +78,17 @@ crossings: netlists
 	      signoff sim crossings/guidor_crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^row |exited|not measured'; \
 	    done; \
 	  done; } | tee runs/crossings.txt
+
+# the loop gain by voltage injection beside the loops bench, outside CI, recorded with failures
+loop-injection: netlists
+	@mkdir -p runs
+	@{ echo "# Written by make loop-injection on $$(date -u +%Y-%m-%d); schematic netlists at slow, bench voltages mid-window"; \
+	  echo "## voltage injection at the input gates of the up amplifier (up) and the 2.5 uA amplifier (div3)"; \
+	  signoff sim crossings/guidor_injection.toml injection --corner slow --schematic 2>&1 | grep -E '^injection|exited'; \
+	  echo "## loops bench, current injection with the loop broken at the mirror drain (gup and g3 are the same loops)"; \
+	  signoff sim signoff/guidor.toml loops --corner slow --schematic 2>&1 | grep -E '^row|exited'; \
+	  grep -hE 'loop_(gup|g3)_0\.5' build/signoff/guidor.sim.loops/spec/loops/slow/post.log | sed 's|$(CURDIR)/||'; \
+	} | tee runs/loop_injection.txt
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ XR nd vb 0 rppd w=2u l=7.47u b=0
 .ends tb_load
 
 * drive the reference and the enable, and load every output, with an ammeter on every pin
-.subckt tb_fixture vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb
+.subckt tb_fixture vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_isnk10 sw swb
 
 * feed the reference current with 1 MOhm and 2 pF, measured at the pin
 Iref 0 ref_net dc 20u
@@ -24,13 +24,26 @@ XRen en_drv en 0 rppd w=2u l=7.47u b=0
 Vm_isrc20 isrc20 ld_isrc20 0
 Xld_isrc20 ld_isrc20 vb_src vdd 0 vdd tb_load
 
-* load the sunk outputs, the 20 uA one through a switch that the bench can open
+* load the sunk outputs, the 20 uA one through a switch that the bench can open and the
+* 10 uA one from its own bench voltage
 Vm_isnk20 ld_isnk20 isnk20 0
 Xld_isnk20 ld_isnk20 vb_snk sw swb vdd tb_load
 Vm_isnk10 ld_isnk10 isnk10 0
-Xld_isnk10 ld_isnk10 vb_snk vdd 0 vdd tb_load
+Xld_isnk10 ld_isnk10 vb_isnk10 vdd 0 vdd tb_load
 Vm_isnk5 ld_isnk5 isnk5 0
 Xld_isnk5 ld_isnk5 vb_snk vdd 0 vdd tb_load
 Vm_isnk2p5 ld_isnk2p5 isnk2p5 0
 Xld_isnk2p5 ld_isnk2p5 vb_snk vdd 0 vdd tb_load
 .ends tb_fixture
+
+* bias a lone block as the reference cell does, from a 5 uA bench current
+.subckt tb_bias vdd vbn vbp vcn vcp
+Ibias vbp 0 5u
+XMBP vbp vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+XMBPN vbn vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+XMBN vbn vbn 0 0 sg13_hv_nmos w=8u l=4u ng=1
+XMBPC vcn vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+XMBC vcn vcn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+XMBNC vcp vbn 0 0 sg13_hv_nmos w=8u l=4u ng=1
+XMBCP vcp vcp vdd vdd sg13_hv_pmos w=6u l=4u ng=1
+.ends tb_bias

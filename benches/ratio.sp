@@ -17,12 +17,12 @@ Bsrc vb_src 0 V = 0.3 + (V(dir)*(1-V(x)) + (1-V(dir))*V(x))*({vdd}-1.6)
 Bsnk vb_snk 0 V = 1.3 + V(x)*({vdd}-1.6)
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vb_src) v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
+save v(iref) v(vb_src) v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
 * sweep every output upward together
 dc Vx 0 1 0.05
@@ -35,6 +35,23 @@ let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 let v_src = v(vb_src)
 let v_snk = v(vb_snk)
 wrdata ratio_together.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5 v_src v_snk
+
+* print the IREF pin and every pin current at mid-window
+let mid = length(v_src)/2 - 0.5
+let iref_pin_v = v(iref)[mid]
+let iref_pin_ua = i_iref[mid]*1e6
+let isrc20_ua = i_isrc20[mid]*1e6
+let isnk20_ua = i_isnk20[mid]*1e6
+let isnk10_ua = i_isnk10[mid]*1e6
+let isnk5_ua = i_isnk5[mid]*1e6
+let isnk2p5_ua = i_isnk2p5[mid]*1e6
+echo "iref_pin_v = $&iref_pin_v"
+echo "iref_pin_ua = $&iref_pin_ua"
+echo "isrc20_ua = $&isrc20_ua"
+echo "isnk20_ua = $&isnk20_ua"
+echo "isnk10_ua = $&isnk10_ua"
+echo "isnk5_ua = $&isnk5_ua"
+echo "isnk2p5_ua = $&isnk2p5_ua"
 
 * sweep the sourced output against the sunk ones
 alter Vdir dc = 1

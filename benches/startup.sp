@@ -3,13 +3,21 @@ GUIDOR start-up from a VDD ramp and restart by EN
 .include ../spice/guidor.sp
 .options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15
 
-* mode 0 ramps VDD over 10 us with EN tied to it; mode 1 holds VDD and cycles EN
+* mode 0 ramps VDD over 10 us with EN tied to it; mode 1 holds VDD and cycles EN;
+* mode 2 ramps VDD with the reference at zero until 30 us; mode 3 holds VDD and
+* interrupts the reference from 10 us to 20 us
 Vmode mode 0 dc 1
 Vramp ramp 0 dc 1 pwl(0 0 10u 1)
 Vencycle encycle 0 dc 1 pwl(0 1 5u 1 5.01u 0 25u 0 25.01u 1)
-Bsupply supply 0 V = {vdd} * (V(mode) > 0.5 ? 1 : V(ramp))
+Vlate late 0 dc 0 pwl(0 1 30u 1 30.01u 0)
+Vgap gap 0 dc 0 pwl(0 0 10u 0 10.01u 1 20u 1 20.01u 0)
+Bsupply supply 0 V = {vdd} * (V(mode) > 2.5 ? 1 : (V(mode) > 1.5 ? V(ramp) : (V(mode) > 0.5 ? 1 : V(ramp))))
 Vm_vdd supply vdd 0
-Ben en_drv 0 V = V(vdd) * (V(mode) > 0.5 ? V(encycle) : 1)
+Ben en_drv 0 V = V(vdd) * (V(mode) > 1.5 ? 1 : (V(mode) > 0.5 ? V(encycle) : 1))
+
+* Take the bench's 20 uA back out of the reference node, which leaves the pin with no
+* current while the cancel is on.
+Bref_cancel xfix.ref_net 0 I = 20u * (V(mode) > 2.5 ? V(gap) : (V(mode) > 1.5 ? V(late) : 0))
 Vsw sw 0 {vdd}
 Vswb swb 0 0
 
@@ -18,12 +26,12 @@ Bsrc vb_src 0 V = max(0, 0.4 + 0.5*(V(vdd)-1.8))
 Bsnk vb_snk 0 V = max(0, 1.4 + 0.5*(V(vdd)-1.8))
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) i(vm_vdd) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
+save v(vdd) v(en) i(vm_vdd) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
 * take the expected final values from the enabled DC solution
 op
@@ -57,5 +65,27 @@ let i_isnk10 = i(v.xfix.vm_isnk10)
 let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata startup_enable.dat en i_vdd i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+
+* ramp VDD with no reference, and turn the reference on at 30 us
+alter Vmode dc = 2
+tran 10n 60u
+let i_iref = i(v.xfix.vm_iref)
+let i_isrc20 = i(v.xfix.vm_isrc20)
+let i_isnk20 = i(v.xfix.vm_isnk20)
+let i_isnk10 = i(v.xfix.vm_isnk10)
+let i_isnk5 = i(v.xfix.vm_isnk5)
+let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
+wrdata startup_late.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+
+* interrupt the reference for 10 us
+alter Vmode dc = 3
+tran 10n 45u
+let i_iref = i(v.xfix.vm_iref)
+let i_isrc20 = i(v.xfix.vm_isrc20)
+let i_isnk20 = i(v.xfix.vm_isnk20)
+let i_isnk10 = i(v.xfix.vm_isnk10)
+let i_isnk5 = i(v.xfix.vm_isnk5)
+let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
+wrdata startup_gap.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 .endc
 .end

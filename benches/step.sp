@@ -7,23 +7,27 @@ Vdd vdd 0 {vdd}
 Ven en_drv 0 {vdd}
 
 * mode 0 steps every bench voltage up at 2 us, mode 1 steps it down at 2 us,
-* mode 2 opens the ISNK20 switch from 2 us to 7 us with the bench voltages low
+* mode 2 opens the ISNK20 switch from 2 us to 7 us with the bench voltages low,
+* mode 3 pulls ISNK10's bench voltage from mid-window to 0 V from 2 us to 12 us,
+* mode 4 pulls ISRC20's bench voltage from mid-window to VDD over the same time
 Vmode mode 0 dc 0
 Vup up 0 dc 1 pwl(0 0 2u 0 2.02u 1)
 Vdown down 0 dc 0 pwl(0 1 2u 1 2.02u 0)
 Vswitch switch 0 dc 1 pwl(0 1 2u 1 2.01u 0 7u 0 7.01u 1)
-Bshape shape 0 V = V(mode) < 0.5 ? V(up) : (V(mode) < 1.5 ? V(down) : 0)
-Bsw sw 0 V = V(mode) > 1.5 ? {vdd}*V(switch) : {vdd}
+Vover over 0 dc 0 pwl(0 0 2u 0 2.02u 1 12u 1 12.02u 0)
+Bshape shape 0 V = V(mode) < 0.5 ? V(up) : (V(mode) < 1.5 ? V(down) : (V(mode) < 2.5 ? 0 : 0.5))
+Bsw sw 0 V = V(mode) > 1.5 ? (V(mode) < 2.5 ? {vdd}*V(switch) : {vdd}) : {vdd}
 Bswb swb 0 V = {vdd} - V(sw)
 
 * a 1 V step, or the whole window where it is narrower (0.9 V at 2.7 V)
 .param step = {min(1, vdd-1.8)}
 .param margin = {(vdd-1.8-step)/2}
-Bsrc vb_src 0 V = 0.4 + {margin} + {step}*V(shape)
 Bsnk vb_snk 0 V = 1.4 + {margin} + {step}*V(shape)
+Bsnk10 vb_isnk10 0 V = V(mode) > 2.5 ? (V(mode) < 3.5 ? (1 - V(over))*V(vb_snk) : V(vb_snk)) : V(vb_snk)
+Bsrc vb_src 0 V = (0.4 + {margin} + {step}*V(shape))*(V(mode) > 3.5 ? 1 - V(over) : 1) + (V(mode) > 3.5 ? {vdd}*V(over) : 0)
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_isnk10 sw swb tb_fixture
 
 .control
 set wr_singlescale
@@ -44,6 +48,25 @@ foreach mode 0 1 2
 
   * run the event itself
   tran 5n 14u
+  let i_isrc20 = i(v.xfix.vm_isrc20)
+  let i_isnk20 = i(v.xfix.vm_isnk20)
+  let i_isnk10 = i(v.xfix.vm_isnk10)
+  let i_isnk5 = i(v.xfix.vm_isnk5)
+  let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
+  wrdata step_event_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+end
+
+* overload one pin for 10 us, then give the other outputs 14 us to recover
+foreach mode 3 4
+  alter Vmode dc = $mode
+  op
+  let i_isrc20 = i(v.xfix.vm_isrc20)
+  let i_isnk20 = i(v.xfix.vm_isnk20)
+  let i_isnk10 = i(v.xfix.vm_isnk10)
+  let i_isnk5 = i(v.xfix.vm_isnk5)
+  let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
+  wrdata step_final_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+  tran 5n 26u
   let i_isrc20 = i(v.xfix.vm_isrc20)
   let i_isnk20 = i(v.xfix.vm_isnk20)
   let i_isnk10 = i(v.xfix.vm_isnk10)

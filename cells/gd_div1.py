@@ -2,7 +2,7 @@
 
 TITLE = "Divider stage 1"
 
-from sink_parts import bias_wire_loads, sunk_loop, unit, wire_loads
+from sink_parts import sunk_loop, unit
 
 PORTS = [
     ("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"), ("ISNK", "inout"), ("G1", "inout"), ("VPROT", "in"),
@@ -21,6 +21,3 @@ for half in "AB":
 DEVICES += sunk_loop([f"MH1U{index}" for index in range(1, 5)], "G1", "ISNK",
                      ("MS1", dict(w="40u", l="1u", ng=4)), ("MP1", dict(w="6u", l="4u")), "10 uA", reference="IREF")
 
-# add wire loads
-DEVICES += wire_loads([("IREF", "150f"), ("MD", "50f"), ("ISNK", "100f"), ("VBN", "30f"), ("VCN", "30f")])
-DEVICES += bias_wire_loads("30f")

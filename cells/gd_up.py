@@ -72,12 +72,4 @@ DEVICES = [
 
     # compensation
     ("CC", "cmim", dict(plus="GUP", minus="VDD"), dict(w="32u", l="32u"), "dominant pole, 1.5 pF"),
-
-    # wire loads
-    ("CWVCOL", "wire", dict(p="VCOL", m="VSS"), dict(value="100f"), "estimated wire load"),
-    ("CWMD", "wire", dict(p="MD", m="VSS"), dict(value="200f"), "estimated wire load with MPS n-well"),
-    ("CWGUP", "wire", dict(p="GUP", m="VSS"), dict(value="50f"), "estimated wire load"),
-    ("CWISRC", "wire", dict(p="ISRC", m="VSS"), dict(value="100f"), "estimated wire load"),
-    ("CWVBN", "wire", dict(p="VBN", m="VSS"), dict(value="100f"), "estimated wire load"),
-    ("CWVBP", "wire", dict(p="VBP", m="VSS"), dict(value="100f"), "estimated wire load"),
 ]

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who saw only the
 requirements and the plan. A second review of the plan added cases R2-1 to
-R2-3. Each finding below was worked through by hand against the kit's model
-files; the table gives the case, the fix and the run that covers it. A run
+R2-3, and a review of the first cut, which ran short transients of the whole
+circuit, added cases C-1 to C-5. The findings of the plan reviews were
+calculated from the kit's model files. The table gives the case, the fix and
+the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
 ``signoff run signoff/guidor.toml`` at the tt, slow and fast corners.
 
@@ -68,8 +70,10 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - At -40 C, 10 uV of VSS drop between MNR and a unit costs 0.012%,
        and extraction (C only) never sees it.
      - minor
-     - Bound of 8 uV, estimated by hand from the drawn VSS wiring.
-     - pending row vss_drop_estimate, which waits for the drawn core
+     - Bound of 8 uV, computed from the drawn VSS wiring of gd_div1 and the
+       kit's sheet resistances.
+     - ``layout/rules.py --vss-drop`` on the drawn gd_div1, held by the
+       project row vss_drop in the gd_div1 configuration
    * - DR-7
      - The supply budget left out the folding branches of the folded
        cascodes: about 260 uA, not 170 uA.
@@ -83,8 +87,10 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - The start-up bench holds VDD, takes EN low for 20 us and high
        again. It judges the settling after the EN edge by the same row,
        and fails when the VDD current while disabled exceeds 1 uA or a
-       pin current exceeds 10 nA. The kicks are driven by the buffered
-       enable, so they act on both events.
+       pin current exceeds 10 nA. The start-up cell has no kick. It holds
+       every series device off while EN is low and releases them with the
+       bias when EN rises, so the ramp and the EN edge start the loops
+       through the same path.
      - startup bench (two settle_us figures, idd_off_ua, pin_off_na)
    * - R2-2
      - Settling was measured against each output's own final value, so an

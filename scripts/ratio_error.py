@@ -19,22 +19,24 @@ OUTPUTS = [
 MIN_POINTS = 3
 
 
-def measure(path):
+def measure(path, outputs=OUTPUTS, reference_name="i_iref"):
     table = wrdata.read(path)
-    names = ["i_iref"] + ["i_" + output for output, _, _ in OUTPUTS] + ["v_src", "v_snk"]
+    voltages = sorted({voltage_name for _, _, voltage_name in outputs})
+    names = [reference_name] + ["i_" + output for output, _, _ in outputs] + voltages
     data = table.columns(names)
     if len(table) < MIN_POINTS:
         raise MeasurementError(f"{path}: {len(table)} points, at least {MIN_POINTS} needed")
 
     # check the reference
-    reference = data["i_iref"]
+    reference = data[reference_name]
     if np.any(reference <= 0):
         index = int(np.argmax(reference <= 0))
-        raise MeasurementError(f"{path}: i_iref is {reference[index]:.6g} A at point {index + 1}, so no ratio is defined")
+        raise MeasurementError(f"{path}: {reference_name} is {reference[index]:.6g} A at point {index + 1}, "
+                               "so no ratio is defined")
 
     errors = {}
     changes = {}
-    for output, ratio, voltage_name in OUTPUTS:
+    for output, ratio, voltage_name in outputs:
         current = data["i_" + output]
         voltage = data[voltage_name]
 
@@ -56,12 +58,23 @@ def measure(path):
 def main(argv):
     parser = argparse.ArgumentParser(description="Ratio error and current change of every output from DC sweeps.")
     parser.add_argument("files", nargs="+", help="wrdata tables of the ratio sweeps")
+    parser.add_argument("--outputs", help="comma-separated outputs of one block (default: every output)")
+    parser.add_argument("--reference", default="i_iref", help="column of the current that the ratios refer to")
     args = parser.parse_args(argv)
 
-    worst_error = {output: 0.0 for output, _, _ in OUTPUTS}
+    outputs = OUTPUTS
+    if args.outputs:
+        known = {entry[0]: entry for entry in OUTPUTS}
+        chosen = args.outputs.split(",")
+        unknown = [output for output in chosen if output not in known]
+        if unknown:
+            raise MeasurementError(f"unknown output {', '.join(unknown)} (known: {', '.join(known)})")
+        outputs = [known[output] for output in chosen]
+
+    worst_error = {output: 0.0 for output, _, _ in outputs}
     worst_change = 0.0
     for path in args.files:
-        errors, changes = measure(path)
+        errors, changes = measure(path, outputs, args.reference)
         for output in worst_error:
             worst_error[output] = max(worst_error[output], errors[output])
         worst_change = max(worst_change, max(changes.values()))
@@ -72,11 +85,10 @@ def main(argv):
         wrdata.note(f"{path}: worst error {errors[error_output]:.5f} % on {error_output}, "
                     f"worst change {changes[change_output]:.5f} %/V on {change_output}")
 
-    figures = [
-        ("err_max_pct", max(worst_error.values())),
-        ("err_2p5_pct", worst_error["isnk2p5"]),
-        ("dI_pct_per_v", worst_change),
-    ]
+    figures = [("err_max_pct", max(worst_error.values()))]
+    if "isnk2p5" in worst_error:
+        figures.append(("err_2p5_pct", worst_error["isnk2p5"]))
+    figures.append(("dI_pct_per_v", worst_change))
     figures += [(f"err_{output}_pct", worst_error[output]) for output in worst_error]
     wrdata.report(figures)
 

@@ -51,7 +51,7 @@ def main(argv):
     start.add_argument("--start-time", type=float, help="start of the clock, seconds")
     parser.add_argument("--start-level", type=float, help="level for --start-column")
     parser.add_argument("--after", type=float, help="ignore the record before this time, seconds")
-    parser.add_argument("--name", default="settle_us", help="name of the printed figure")
+    parser.add_argument("--name", default="settle_us", help="name of the printed figure, or comma-separated names for one value")
     args = parser.parse_args(argv)
     if args.start_column is not None and args.start_level is None:
         parser.error("--start-column needs --start-level")
@@ -104,7 +104,7 @@ def main(argv):
         wrdata.note(f"{name}: settled at {instant * 1e6:.4f} us, {delay:.4f} us after the start")
         worst = max(worst, delay)
 
-    wrdata.report([(args.name, worst)])
+    wrdata.report([(name, worst) for name in args.name.split(",")])
 
 
 if __name__ == "__main__":

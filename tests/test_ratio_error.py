@@ -150,5 +150,31 @@ def test_fails_on_garbled_or_missing_file(tmp_path):
     fails(run(sweep(tmp_path / "good.txt"), tmp_path / "absent.txt")[0], "absent.txt")
 
 
+def block_sweep(path, output, ratio, voltage_name, error):
+    """One block's sweep against its own reference column, with a planted ratio error (percent)."""
+    reference = 20e-6 * np.linspace(0.999, 1.001, POINTS)
+    columns = {"v-sweep": np.linspace(0, 1, POINTS), "i_ref": reference,
+               "i_" + output: ratio * reference * (1 + np.asarray(error) / 100),
+               voltage_name: np.linspace(1.3, 3.3, POINTS)}
+    return write_table(path, columns)
+
+
+@pytest.mark.parametrize("output, ratio, voltage_name", [("isnk10", 0.5, "v_snk"), ("isrc20", 1.0, "v_src")])
+def test_one_block_against_its_reference(tmp_path, output, ratio, voltage_name):
+    error = np.linspace(-0.004, 0.021, POINTS)
+    path = block_sweep(tmp_path / "block.txt", output, ratio, voltage_name, error)
+    result, figures = run(path, "--outputs", output, "--reference", "i_ref")
+    assert result.returncode == 0, result.stderr
+    assert figures["err_max_pct"] == pytest.approx(0.021, abs=1e-7)
+    assert figures[f"err_{output}_pct"] == pytest.approx(0.021, abs=1e-7)
+    assert "err_2p5_pct" not in figures
+
+
+def test_one_block_fails_on_unknown_output_or_reference(tmp_path):
+    path = block_sweep(tmp_path / "block.txt", "isnk10", 0.5, "v_snk", 0.0)
+    fails(run(path, "--outputs", "isnk11", "--reference", "i_ref")[0], "isnk11")
+    fails(run(path, "--outputs", "isnk10")[0], "i_iref")
+
+
 def run(*args):
     return run_script("ratio_error.py", *args)

@@ -92,6 +92,18 @@ def test_second_event_after(tmp_path):
     assert figures["resettle_us"] == pytest.approx(SETTLE_US, abs=2e-3)
 
 
+def test_one_value_under_two_names(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    output = first_order(time, 40.005e-6, TAU)
+    data = write_table(tmp_path / "tran.txt", {"time": time, "i_isrc20": output})
+    result, figures = run("--data", data, "--columns", "i_isrc20", "--final", finals(tmp_path, i_isrc20=FINAL),
+                          "--band-pct", 0.5, "--start-time", 40.005e-6, "--after", 35e-6,
+                          "--name", "settle_us,reference_late_settle_us")
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["settle_us", "reference_late_settle_us"]
+    assert figures["settle_us"] == figures["reference_late_settle_us"] == pytest.approx(SETTLE_US, abs=2e-3)
+
+
 def test_inside_from_start(tmp_path):
     time = np.linspace(0, 10e-6, 101)
     data = write_table(tmp_path / "tran.txt", {"time": time, "i_isnk20": np.full(time.shape, FINAL * 1.001)})

@@ -810,59 +810,3 @@ C {devices/lab_pin.sym} 640 3050 0 0 {name=l49_0 sig_type=std_logic lab=G1}
 N 640 3150 640 3190 {lab=VSS}
 C {devices/lab_pin.sym} 640 3190 0 1 {name=l49_1 sig_type=std_logic lab=VSS}
 T {dominant pole, 1.5 pF} 560 3215 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1280 3120 0 0 {name=CWIREF
-m=1
-value=150f}
-N 1280 3090 1280 3050 {lab=IREF}
-C {devices/lab_pin.sym} 1280 3050 0 0 {name=l50_0 sig_type=std_logic lab=IREF}
-N 1280 3150 1280 3190 {lab=VSS}
-C {devices/lab_pin.sym} 1280 3190 0 1 {name=l50_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1200 3215 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1920 3120 0 0 {name=CWMD
-m=1
-value=50f}
-N 1920 3090 1920 3050 {lab=MD}
-C {devices/lab_pin.sym} 1920 3050 0 0 {name=l51_0 sig_type=std_logic lab=MD}
-N 1920 3150 1920 3190 {lab=VSS}
-C {devices/lab_pin.sym} 1920 3190 0 1 {name=l51_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1840 3215 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 0 3380 0 0 {name=CWISNK
-m=1
-value=100f}
-N 0 3350 0 3310 {lab=ISNK}
-C {devices/lab_pin.sym} 0 3310 0 0 {name=l52_0 sig_type=std_logic lab=ISNK}
-N 0 3410 0 3450 {lab=VSS}
-C {devices/lab_pin.sym} 0 3450 0 1 {name=l52_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} -80 3475 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 640 3380 0 0 {name=CWVBN
-m=1
-value=30f}
-N 640 3350 640 3310 {lab=VBN}
-C {devices/lab_pin.sym} 640 3310 0 0 {name=l53_0 sig_type=std_logic lab=VBN}
-N 640 3410 640 3450 {lab=VSS}
-C {devices/lab_pin.sym} 640 3450 0 1 {name=l53_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 3475 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1280 3380 0 0 {name=CWVCN
-m=1
-value=30f}
-N 1280 3350 1280 3310 {lab=VCN}
-C {devices/lab_pin.sym} 1280 3310 0 0 {name=l54_0 sig_type=std_logic lab=VCN}
-N 1280 3410 1280 3450 {lab=VSS}
-C {devices/lab_pin.sym} 1280 3450 0 1 {name=l54_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1200 3475 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1920 3380 0 0 {name=CWVBP
-m=1
-value=30f}
-N 1920 3350 1920 3310 {lab=VBP}
-C {devices/lab_pin.sym} 1920 3310 0 0 {name=l55_0 sig_type=std_logic lab=VBP}
-N 1920 3410 1920 3450 {lab=VDD}
-C {devices/lab_pin.sym} 1920 3450 0 1 {name=l55_1 sig_type=std_logic lab=VDD}
-T {estimated wire load} 1840 3475 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 0 3640 0 0 {name=CWVCP
-m=1
-value=30f}
-N 0 3610 0 3570 {lab=VCP}
-C {devices/lab_pin.sym} 0 3570 0 0 {name=l56_0 sig_type=std_logic lab=VCP}
-N 0 3670 0 3710 {lab=VDD}
-C {devices/lab_pin.sym} 0 3710 0 1 {name=l56_1 sig_type=std_logic lab=VDD}
-T {estimated wire load} -80 3735 0 0 0.25 0.25 {layer=4}

@@ -439,51 +439,3 @@ C {devices/lab_pin.sym} 1280 1490 0 0 {name=l26_0 sig_type=std_logic lab=GUP}
 N 1280 1590 1280 1630 {lab=VDD}
 C {devices/lab_pin.sym} 1280 1630 0 1 {name=l26_1 sig_type=std_logic lab=VDD}
 T {dominant pole, 1.5 pF} 1200 1655 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1920 1560 0 0 {name=CWVCOL
-m=1
-value=100f}
-N 1920 1530 1920 1490 {lab=VCOL}
-C {devices/lab_pin.sym} 1920 1490 0 0 {name=l27_0 sig_type=std_logic lab=VCOL}
-N 1920 1590 1920 1630 {lab=VSS}
-C {devices/lab_pin.sym} 1920 1630 0 1 {name=l27_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1840 1655 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 0 1820 0 0 {name=CWMD
-m=1
-value=200f}
-N 0 1790 0 1750 {lab=MD}
-C {devices/lab_pin.sym} 0 1750 0 0 {name=l28_0 sig_type=std_logic lab=MD}
-N 0 1850 0 1890 {lab=VSS}
-C {devices/lab_pin.sym} 0 1890 0 1 {name=l28_1 sig_type=std_logic lab=VSS}
-T {estimated wire load with MPS n-well} -80 1915 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 640 1820 0 0 {name=CWGUP
-m=1
-value=50f}
-N 640 1790 640 1750 {lab=GUP}
-C {devices/lab_pin.sym} 640 1750 0 0 {name=l29_0 sig_type=std_logic lab=GUP}
-N 640 1850 640 1890 {lab=VSS}
-C {devices/lab_pin.sym} 640 1890 0 1 {name=l29_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 1915 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1280 1820 0 0 {name=CWISRC
-m=1
-value=100f}
-N 1280 1790 1280 1750 {lab=ISRC}
-C {devices/lab_pin.sym} 1280 1750 0 0 {name=l30_0 sig_type=std_logic lab=ISRC}
-N 1280 1850 1280 1890 {lab=VSS}
-C {devices/lab_pin.sym} 1280 1890 0 1 {name=l30_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1200 1915 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 1920 1820 0 0 {name=CWVBN
-m=1
-value=100f}
-N 1920 1790 1920 1750 {lab=VBN}
-C {devices/lab_pin.sym} 1920 1750 0 0 {name=l31_0 sig_type=std_logic lab=VBN}
-N 1920 1850 1920 1890 {lab=VSS}
-C {devices/lab_pin.sym} 1920 1890 0 1 {name=l31_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1840 1915 0 0 0.25 0.25 {layer=4}
-C {devices/capa.sym} 0 2080 0 0 {name=CWVBP
-m=1
-value=100f}
-N 0 2050 0 2010 {lab=VBP}
-C {devices/lab_pin.sym} 0 2010 0 0 {name=l32_0 sig_type=std_logic lab=VBP}
-N 0 2110 0 2150 {lab=VSS}
-C {devices/lab_pin.sym} 0 2150 0 1 {name=l32_1 sig_type=std_logic lab=VSS}
-T {estimated wire load} -80 2175 0 0 0.25 0.25 {layer=4}
