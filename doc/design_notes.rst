@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each note records a failure met while designing GUIDOR, its cause and its
-fix. Unless a note names a testbench of the project, its figures come from
-scratch ngspice testbenches that were run on the cells' netlists while the
-cells were designed, with ideal sources standing in for the neighbouring
-cells. Those scratch testbenches are not kept in the project.
+fix. Unless a note names a testbench, a make target or a script of the
+project, its figures come from scratch ngspice testbenches that were run on
+the cells' netlists while the cells were designed, with ideal sources
+standing in for the neighbouring cells. Those scratch testbenches are not
+kept in the project.
 
 Dead and latched states
 -----------------------
@@ -93,3 +94,84 @@ Initial conditions with uic
   consistent solution. Without ``uic``, ``.ic`` holds the nodes at their rails
   in the initial operating point and releases them at time zero, which the
   testbench now checks by printing the starting voltages.
+
+Rail-start operating point with the drawn core
+  With gd_up and gd_div1 extracted, the first case of the ``rails``
+  testbench at slow (every amplifier output and mirror drain held at VSS)
+  found its initial operating point only through ngspice's transient
+  operating point, after gmin and source stepping failed. The schematic
+  netlists converge directly. Raising ``itl1``, ``gminsteps`` and
+  ``srcsteps`` made it worse (the transient operating point then failed), so
+  the options were left as they are. The case still recovers to 0.000016%
+  ratio error 40 us after release, and signoff prints a note for it.
+
+Block testbenches
+  The first ratio testbenches of the drawn cells simulated them with the
+  schematic gd_start, gd_ref and the other drawn cell around them, and
+  signoff counted each block row as met on the schematic, so the block
+  configurations failed. Each block testbench now holds its cell alone. The
+  bias comes from a copy of the reference cell's bias branch in the fixture
+  (``tb_bias``, fed with 5 uA), and the up loop's MPR is drained by a 20 uA
+  bench source through an ammeter.
+
+Loop gain cross-check
+---------------------
+
+The ``loops`` testbench breaks each loop with 1 F on its mirror drain, which
+grounds the series device's source for AC. ``make loop-injection`` compares
+it with a voltage injected in series with the amplifier's input gate, at
+slow with the bench voltages at mid-window, on the schematic netlists
+(``runs/loop_injection.txt``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Voltage injection
+     - ``loops`` testbench
+   * - Up loop (gd_up)
+     - 87.0 deg at 1.33 MHz, 71.4 dB
+     - 79.1 deg at 1.16 MHz, 71.3 dB
+   * - 2.5 uA loop (gd_div3)
+     - 85.6 deg at 1.51 MHz, 81.0 dB
+     - 84.1 deg at 1.51 MHz, 81.0 dB
+
+The testbench reads the phase margin 1.5 deg to 8 deg low, on the safe side,
+and the DC gain agrees. The injection needs the schematic's net and device
+names, so it was not run on the extracted gd_up.
+
+Drawn core
+----------
+
+Buried-layer notch in gd_up
+  Two VDD n-well boxes of gd_up had different left edges. The kit's deck
+  derives the buried layer 1 um inside every n-well, so the step left a
+  1.38 um notch beside the rail tie (NBL.b). Both boxes now share one edge.
+
+Overlapping Via1 cuts in gd_up
+  The left VDD strap and the n-well tie of the PMOS row each placed a Via1 on
+  the VDD track 0.3 um apart, so the cuts overlapped (V1.b). Only the tie's
+  via is kept.
+
+N-well ties along the mirror rows
+  A pmosHV with no n-well tie within 20 um fails LU.a in the kit's deck.
+  Ties at the ends of the 86 um mirror array left the middle units too far,
+  so each mirror row of gd_up has its own n-well tie rail.
+
+Solid TopMetal1 plane in gd_div1
+  A solid 289 um by 94 um TopMetal1 VSS plane broke Slt.c.TM1, because the
+  SG13G2 Layout Rules (section 7.3) ask for slits in any metal wider than
+  30 um. The plane is a mesh of 20 um stripes, which keeps the VSS drop
+  between units at 0.24 uV.
+
+Wide-line check shielding
+  KLayout's separation check of a metal against its own wide part reported
+  nothing for two wide lines 0.2 um apart, because shielding is on by
+  default and the wide part's own edges hide the neighbour. The own rule
+  script passes ``shielded=False``.
+
+Via resistance in the VSS drop
+  Treating vias as ideal joins would leave out up to about 1 uV of the
+  gd_div1 via stacks. The estimate models every via as a resistor sized by
+  the cuts that each raster cell holds, with the cut resistances of the
+  SG13G2 Process Specification (section 2.14).

@@ -110,3 +110,56 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        mid-window value is printed by the match bench only.
      - ratio bench (row ratio_error_2p5_hot); unit tests of the ratio
        measurement
+   * - C-1
+     - The reference arrives late (VDD ramps with EN high and no
+       reference, 20 uA steps on at 30 us) or is interrupted for 10 us.
+       The circuit recovered in the review's transients, but no testbench
+       ran this mode.
+     - holds, untested mode
+     - None to the circuit.
+     - startup bench, modes with the reference late and interrupted at
+       every corner (reference_late_settle_us and reference_gap_settle_us,
+       also judged as settle_us by the startup row). The sign-off run of
+       2026-12-25 gave 3.6 us to 4.8 us and 3.4 us to 4.3 us.
+   * - C-2
+     - A sunk output is starved (ISNK10's bench voltage at 0 V for 10 us).
+       Its amplifier winds up and its mirror drain falls to 0 V, and the
+       other outputs move when the pin returns. The sourced pin held at
+       VDD disturbs the sunk outputs far less.
+     - minor
+     - Stated with the figures of a testbench. A cure would hold a
+       starved mirror drain near VGN through a catch path that only the
+       amplifier's wind-up turns on, which is later work beyond the
+       specification.
+     - step bench, modes 3 and 4 (starve_excursion_pct,
+       starve_settle_us, source_overload_excursion_pct,
+       source_overload_settle_us); figures in the README
+   * - C-3
+     - The loops bench breaks each loop with 1 F on the mirror drain,
+       which grounds the series device's source, so it may misread the
+       phase margin.
+     - holds (method conservative)
+     - The bench is kept, and its reading was compared with a voltage
+       injected in series with the amplifier's input gate.
+     - ``make loop-injection`` (outside CI) on the up loop and the 2.5 uA
+       loop at slow, recorded in runs/loop_injection.txt and quoted in
+       the design notes
+   * - C-4
+     - No bench printed the IREF pin voltage or the absolute output
+       currents, and the README quoted a pin voltage from runs that are
+       not in the project.
+     - minor (documentation)
+     - The ratio bench prints V(IREF) and every pin current at mid-window
+       at every corner, and the README quotes them and says that every
+       output follows the pin current.
+     - ratio bench (iref_pin_v, iref_pin_ua and one figure for each
+       output)
+   * - C-5
+     - Reclosing ISNK20's switch moves every other output by about 35%
+       for about 3 us. The cause is MNM's channel charge at VDS near zero,
+       returned to VGN, with a short glitch on the shared protection-gate
+       node.
+     - minor
+     - As C-2. Stated, with the cure as later work.
+     - step bench (switch_excursion_pct, reclose_settle_us); figures in
+       the README
