@@ -2,32 +2,27 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := $(patsubst cells/%.py,%,$(wildcard cells/gd_*.py))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/gd_*.sch))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 DRAWN := gd_up gd_div1
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
+SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 
-.PHONY: all netlists schematics layout pictures benches pytest signoff test crossings loop-injection clean
+.PHONY: all netlists model model-map layout pictures schematic-pictures plots benches pytest signoff test crossings loop-injection clean
 .DELETE_ON_ERROR:
 
 BENCHES := ratio match loops startup supply baseline step rails
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists layout benches
+all: netlists layout model benches
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS) spice/gd_baseline.sp
 
 # type out the baseline's regular array
 spice/gd_baseline.sp: tools/mkbaseline.py
 	python3 tools/mkbaseline.py $@
-
-# generate each schematic from its device list
-xschem/%.sch: cells/%.py cells/sink_parts.py tools/mksch.py
-	python3 tools/mksch.py $< $@
 
 # netlist each schematic as a subcircuit
 build/spice/%.spice: xschem/%.sch
@@ -35,6 +30,12 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# compile the Verilog-A model
+model: build/model/guidor.osdi
+build/model/guidor.osdi: model/guidor.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # draw each core cell with the kit's devices
 layout: $(LAYOUTS)
@@ -46,8 +47,20 @@ pictures: $(PICTURES)
 doc/%_layout.png: build/gds/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
+# picture of each schematic, through SVG (rsvg-convert is in Debian's librsvg2-bin)
+schematic-pictures: $(SCHEMATIC_PICTURES)
+doc/schematics/%.png: xschem/%.sch
+	@mkdir -p build/svg doc/schematics $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --svg --plotfile $(CURDIR)/build/svg/$*.svg $<
+	rsvg-convert -w 1200 -b white build/svg/$*.svg -o $@
+
+# the datasheet's curves from the last sign-off run of the whole circuit
+plots:
+	python3 scripts/plots.py build/signoff/guidor/spec --model-map runs/model_map.txt --out doc/plots
+
 # run every bench once at typical, printing its figures
-benches: netlists layout
+benches: netlists layout model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/guidor.toml $$bench --corner tt || exit 1; \
@@ -57,7 +70,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the whole sign-off on every configuration
-signoff: netlists layout
+signoff: netlists layout model
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -69,7 +82,7 @@ test: pytest signoff
 # the shortest benches at the crossings of the ranges, outside CI, recorded with failures
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := ratio loops startup
-crossings: netlists layout
+crossings: netlists layout model
 	@mkdir -p runs
 	@{ echo "# Written by make crossings on $$(date -u +%Y-%m-%d); rows as signoff sim prints them"; \
 	  for corner in $(CROSSING_CORNERS); do \
@@ -80,7 +93,7 @@ crossings: netlists layout
 	  done; } | tee runs/crossings.txt
 
 # the loop gain by voltage injection beside the loops bench, outside CI, recorded with failures
-loop-injection: netlists
+loop-injection: netlists model
 	@mkdir -p runs
 	@{ echo "# Written by make loop-injection on $$(date -u +%Y-%m-%d); schematic netlists at slow, bench voltages mid-window"; \
 	  echo "## voltage injection at the input gates of the up amplifier (up) and the 2.5 uA amplifier (div3)"; \
@@ -89,6 +102,16 @@ loop-injection: netlists
 	  signoff sim signoff/guidor.toml loops --corner slow --schematic 2>&1 | grep -E '^row|exited'; \
 	  grep -hE 'loop_(gup|g3)_0\.5' build/signoff/guidor.sim.loops/spec/loops/slow/post.log | sed 's|$(CURDIR)/||'; \
 	} | tee runs/loop_injection.txt
+
+# the model fitted at each corner, run over the supply and temperature range, outside CI, recorded with failures
+MODEL_CORNERS := tt slow fast
+model-map: model netlists layout
+	@mkdir -p runs
+	@{ echo "# Written by make model-map on $$(date -u +%Y-%m-%d); every map figure is the Verilog-A model's, at the parameters that the model bench fitted at each corner"; \
+	  echo "## model bench at every corner (the fit, and the model against the transistors)"; \
+	  signoff sim signoff/guidor.toml model 2>&1 | grep -E '^model |^row |exited|not measured|FAIL'; \
+	  python3 scripts/model_map.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/signoff/guidor.sim.model/spec/model/$(corner)/guidor_fit.model) 2>&1; \
+	} | tee runs/model_map.txt
 
 clean:
 	rm -rf build

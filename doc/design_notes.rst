@@ -102,8 +102,10 @@ Rail-start operating point with the drawn core
   operating point, after gmin and source stepping failed. The schematic
   netlists converge directly. Raising ``itl1``, ``gminsteps`` and
   ``srcsteps`` made it worse (the transient operating point then failed), so
-  the options were left as they are. The case still recovers to 0.000016%
-  ratio error 40 us after release, and signoff prints a note for it.
+  the options were left as they are. The case still recovered to 0.000016%
+  ratio error 40 us after release. After the leaf schematics were redrawn,
+  which lists the same devices in another order, the case converged
+  directly and signoff no longer prints its note.
 
 Block testbenches
   The first ratio testbenches of the drawn cells simulated them with the
@@ -175,3 +177,79 @@ Via resistance in the VSS drop
   gd_div1 via stacks. The estimate models every via as a resistor sized by
   the cuts that each raster cell holds, with the cut resistances of the
   SG13G2 Process Specification (section 2.14).
+
+Schematics
+----------
+
+The leaf schematics were first written by a script from Python device lists,
+as a grid of devices with a label on every pin. They were redrawn in xschem
+as the source that is edited, with the devices in signal flow and joined by
+wires. Repeated units are xschem instance arrays, so a unit device that was
+``XMNM1A`` is now ``XMNM[1]A``.
+
+Each redrawn schematic was shown equal to the netlist it replaces. Both were
+netlisted with the Makefile's xschem command and compared with netgen's LVS
+and the kit's setup file (``libs.tech/netgen/ihp-sg13g2_setup.tcl``), which
+gave "Circuits match uniquely" for all seven cells. netgen with that setup
+does not compare the finger count ``ng``, so a scratch script also compared
+the two netlists device by device, with array names mapped back, on ports,
+nodes, model, ``w``, ``l``, ``ng``, ``m`` and capacitor values. It found no
+difference in any cell (27, 58, 15, 45, 50, 27 and 27 devices for gd_up,
+gd_ref, gd_start, gd_down, gd_div1, gd_div2 and gd_div3). LVS of the drawn
+gd_up and gd_div1 against the new netlists matches.
+
+Mismatch estimate after the redraw
+  The mismatch row read 0.209% before the leaf schematics were redrawn and
+  0.245% after, with the same circuits and seeds. The unit devices have new
+  instance names and another order, which changes the values that each
+  fixed-seed sample draws for each device. Both are estimates of one sigma
+  from 30 samples, which scatter by about 13%.
+
+Net names on wires
+  A ``lab`` attribute on a wire does not name a net in xschem, so the first
+  redrawn gd_ref split MD into two nets and the comparison failed. Every
+  named internal net now carries a label symbol on its wire, which also keeps
+  the names that the testbenches probe (``md``, ``op``, ``on``).
+
+Model
+-----
+
+The Verilog-A model (``model/guidor.va``) gives each output as its share of
+the IREF pin current times one plus a window error, a low-order function of
+the output's drop from its own rail, VDD and temperature, times a fall-off
+past the compliance edge. The ``model`` testbench (``scripts/model_fit.py``)
+simulates the transistors at six fit conditions (2.7 V and 3.6 V at -40 C,
+27 C and 125 C) and three that the fit never sees (2.7 V and 3.6 V at 75 C,
+3.15 V at 0 C), with every output swept rail to rail, fits on the even
+points and compares the compiled model with the transistors on the held-out
+points.
+
+Planted series device barely moved the edge
+  A series device MNS drawn a tenth as wide moved the ISNK20 edge by only
+  about 8 mV, because the sunk edge is set by the protection device MNP in
+  triode with its gate at VDD, while the loop can drive MNS's gate almost to
+  VDD. The planted fault that must move a figure of the model narrows MNP
+  instead, which moves the edge to 1.37 V at 27 C and 1.59 V at 75 C at
+  2.7 V. It is not caught at fast, where the ff device is stronger, and it
+  fails the edge-margin row at tt and slow.
+
+Edge biased by the window error
+  The first edge fit took the 0.05% crossing with the window error still in
+  it, while the model multiplies the two, which biased the edge by about
+  0.4 mV. The fitted window error is divided out before the edges are found.
+
+Reserved word
+  OpenVAF rejects ``edge`` as an identifier, because it is a Verilog-A
+  keyword, and its preprocessor has no token pasting. The parameter is
+  ``edge_drop``, and each output's parameters are written out in full.
+
+Model operating point off by 0.06%
+  At ngspice's default ``reltol`` of 1e-3 a DC point of the model alone sat
+  0.06% off, more than the errors being recorded. The model map runs at a
+  ``reltol`` of 1e-7, and the testbench decks use the ratio testbench's
+  ``reltol`` of 1e-4 with ``abstol`` of 1e-14.
+
+Sharp sunk knee
+  The sunk knee is sharper than 1 mV at -40 C and about 20 mV wide at 125 C.
+  The knee has a 1 mV floor, and the fitted edge sets the knee's onset in
+  closed form, so that the edge does not depend on how well the knee fits.

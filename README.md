@@ -4,7 +4,7 @@ GUIDOR is a precision binary current distributor for a mixed-signal microcontrol
 
 Ordinary and cascode mirrors follow their drain voltage through channel-length modulation, and their sourced and sunk copies err differently. GUIDOR removes that error by floating-drain equalization. A single-stage loop amplifier holds the drain of each mirror device at the VGS of its diode-connected reference, acting through a series output device, so that every mirror device works at exactly its reference's VDS. The reference current lands on MNR, a diode of eight identical units, and every sunk copy is a group of the same unit on MNR's gate (8, 4, 2 and 1 units), so each ratio is a count of identical devices. The technique follows Secareanu and Friedman, "A High Precision CMOS Current Mirror / Divider" (Section II).
 
-Every device is an sg13_hv MOSFET and every compensation capacitor a cap_cmim.
+Every device is an sg13_hv MOSFET and every compensation capacitor a cap_cmim. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series (an effective lengt
 
 ## Results
 
-Every figure below was made by `signoff run` on 2026-12-25, on signoff/guidor.toml for the whole circuit and on signoff/gd_up.toml and signoff/gd_div1.toml for the drawn cells. In the whole-circuit runs gd_up and gd_div1 are their extracted layouts (capacitance only) and every other block is its schematic netlist with estimated wire loads, so signoff reports those rows as met on the schematic. The View column says which. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
+Every figure below was made by `signoff run` on 2026-12-25, on signoff/guidor.toml for the whole circuit and the model, and on signoff/gd_up.toml and signoff/gd_div1.toml for the drawn cells. In the whole-circuit runs gd_up and gd_div1 are their extracted layouts (capacitance only) and every other block is its schematic netlist with estimated wire loads, so signoff reports those rows as met on the schematic. The View column says which. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -41,19 +41,21 @@ Every figure below was made by `signoff run` on 2026-12-25, on signoff/guidor.to
 | Ratio error of the up-mirror loop alone (ISRC20 against MPR) | at most 0.05% | 0.00021% | fast, 3.6 V | gd_up extracted | met |
 | Ratio error of the first divider stage alone (ISNK10 against MNR) | at most 0.05% | 0.00030% | fast, 3.6 V | gd_div1 extracted | met |
 | Output current change across the window | at most 0.02%/V | 0.000087%/V | fast, 3.6 V | core extracted, rest schematic | met |
-| Ratio error sigma of the 2.5 uA output, 30 fixed-seed samples | at most 0.5% | 0.21% | tt | core extracted, rest schematic | met |
+| Ratio error sigma of the 2.5 uA output, 30 fixed-seed samples | at most 0.5% | 0.24% | tt | core extracted, rest schematic | met |
 | Phase margin of each loop with its load | at least 50 deg | 77.8 deg | fast | core extracted, rest schematic | met |
 | Start-up after a 10 us VDD ramp, after EN returns high, and after the reference arrives or returns | at most 20 us | 4.83 us | slow | core extracted, rest schematic | met |
 | Supply current at tt | at most 400 uA | 134 uA | tt | core extracted, rest schematic | met |
 | Baseline cascode mirror error over GUIDOR's | at least 1 | 17.5 | fast, 2.7 V | core extracted, rest schematic | met |
-| Model against transistors | within 0.02% | | | | not built yet (pending) |
+| Model against transistors, on points that the fit did not use | within 0.02% | 0.00016% | tt | model and transistors | met |
+| Model's compliance edges against the transistors' (project row) | within 20 mV | 3.2 mV | slow | model and transistors | met |
+| Margin of the model's edges outside the window (project row) | at least 0 mV | 561 mV | slow | model | met |
 | Stretch: systematic ratio error | at most 0.01% | 0.00051% | fast, 3.6 V | core extracted, rest schematic | met |
 | Stretch: settling after a 1 V output step | at most 2 us | 0.098 us | fast | core extracted, rest schematic | met |
 | Recovery from every amplifier output and mirror drain at a rail | at most 0.05% | 0.00051% | fast | core extracted, rest schematic | met |
 | VDD current with EN low | at most 1 uA | 0.015 uA | fast | core extracted, rest schematic | met |
 | Output pin current with EN low | at most 10 nA | 2.3 nA | fast | core extracted, rest schematic | met |
 
-The sign-off verdicts are SIGNOFF PASS for gd_up and gd_div1 and SIGNOFF OPEN for guidor. The rows and parts not built yet are listed in `signoff/pending`, which every run prints. They are the Verilog-A model and its row, the two planted circuit faults and the datasheet.
+The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_div1 fail its LU.b row. RELEASE_VERDICT
 
 ### Drawn core
 
@@ -65,6 +67,10 @@ gd_up and gd_div1 are drawn by `layout/gd_up.py` and `layout/gd_div1.py` with th
 | gd_div1 | 43673 um2 | 2062 fF | 0 errors | match | 17.6 um (at most 20 um) | 0 violations | 0.24 uV (at most 8 uV) |
 
 DRC and LVS are the kit's decks as signoff runs them. The last three columns come from `layout/rules.py`, the project's own measure of LU.b and of the wide-line spacing rules of the SG13G2 Layout Rules (sections 5.16, 5.17, 5.25 and 7.2.2). The VSS drop is computed from the drawn metal of gd_div1 with the sheet and via resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), at 2.5 uA in each of the twelve active units, because the extraction is capacitance only. The planted layout fault in signoff/gd_div1.toml leaves out the tie strips between the array's columns, and the LU.b row catches it (22.6 um). The pictures are `doc/gd_up_layout.png` and `doc/gd_div1_layout.png`, written by `make pictures`.
+
+### Model
+
+`model/guidor.va` is a Verilog-A model of the whole IP, compiled with OpenVAF. Each output is its share of the IREF pin current times one plus a window error (a low-order function of the pin voltage, VDD and temperature), times a fall-off past its compliance edge. It also gives the IREF pin voltage and the EN behaviour. The `model` testbench fits it at each corner to transistor sweeps of every output from rail to rail at 2.7 V and 3.6 V and -40 C, 27 C and 125 C, and compares the two at 2.7 V and 3.6 V at 75 C and at 3.15 V at 0 C, which the fit does not use. `make model-map` runs the fitted model over VDD and temperature at each corner and records it in `runs/model_map.txt`. Its run of 2026-12-25 found a worst window error of 0.00052% (fast, 3.6 V, 125 C) and a smallest edge margin of 557 mV (slow, 2.7 V, -40 C), both from the model.
 
 ### Reference pin and absolute currents
 
@@ -120,7 +126,8 @@ You need these on the machine:
 | xschem | Netlists the leaf schematics |
 | KLayout with its Python module | Draws the core cells, measures the own rules and writes the layout pictures |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Device models, xschem symbols and KLayout PCells |
-| Python 3 with numpy, klayout and pytest | Measurement scripts and their tests |
+| OpenVAF | Compiles the Verilog-A model |
+| Python 3 with numpy, klayout, matplotlib and pytest | Measurement scripts, plots and their tests |
 
 ## Commands
 
@@ -128,6 +135,9 @@ You need these on the machine:
 make            # netlist every cell, draw the core and run every testbench once at tt
 make test       # the measurement tests, then signoff run on each configuration in signoff/
 make pictures   # the layout pictures in doc/
+make schematic-pictures   # the schematic pictures in doc/schematics/ (needs rsvg-convert)
+make plots      # the datasheet's curves in doc/plots/ from the last sign-off run and the model map
+make model-map  # the model over supply and temperature, recorded in runs/model_map.txt
 ```
 
 `make crossings` runs the ratio, loops and startup testbenches at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner), with the drawn core extracted. It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`. Its run of 2026-12-25, with gd_up and gd_div1 extracted, met all 54 rows at the six corners, with a worst ratio error of 0.00051%, a worst phase margin of 77.3 deg and a worst start-up of 4.80 us (the reference-late case at slow with fast passives).
@@ -138,9 +148,9 @@ make pictures   # the layout pictures in doc/
 
 | Path | Contents |
 |---|---|
-| `cells/` | Device lists of the leaf cells, one file a cell, with the reason for each size |
-| `xschem/` | The leaf schematics, written from `cells/` by `tools/mksch.py` |
+| `xschem/` | The leaf schematics, drawn in xschem with the reason for each size beside the device |
 | `layout/` | The layout scripts of gd_up and gd_div1, their shared kit access, the own rule script and the picture script |
+| `model/guidor.va` | The Verilog-A model |
 | `spice/guidor.sp` | The top level, hand-written |
 | `spice/gd_baseline.sp` | The baseline cascode mirror, written by `tools/mkbaseline.py` |
 | `benches/` | ngspice testbenches and the fixture that they share |
@@ -149,4 +159,4 @@ make pictures   # the layout pictures in doc/
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configurations for `make crossings` and `make loop-injection` |
 | `runs/` | Recorded results of the longer runs, written by their make targets |
-| `doc/` | The design review table, the design notes and the layout pictures |
+| `doc/` | The datasheet, the design review table, the design notes, and the layout, schematic and curve pictures |
