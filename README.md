@@ -55,7 +55,7 @@ Every figure below was made by `signoff run` on 2026-12-25, on signoff/guidor.to
 | VDD current with EN low | at most 1 uA | 0.015 uA | fast | core extracted, rest schematic | met |
 | Output pin current with EN low | at most 10 nA | 2.3 nA | fast | core extracted, rest schematic | met |
 
-The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_div1 fail its LU.b row. RELEASE_VERDICT
+The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_div1 fail its LU.b row. `signoff run --release` on signoff/gd_up.toml, signoff/gd_div1.toml and signoff/guidor.toml on 2026-12-25 gave SIGNOFF PASS on all three, and `signoff/pending` is empty.
 
 ### Drawn core
 
@@ -160,3 +160,7 @@ make model-map  # the model over supply and temperature, recorded in runs/model_
 | `crossings/` | The configurations for `make crossings` and `make loop-injection` |
 | `runs/` | Recorded results of the longer runs, written by their make targets |
 | `doc/` | The datasheet, the design review table, the design notes, and the layout, schematic and curve pictures |
+
+## Sign-off
+
+GUIDOR is signed off. The release run of `signoff run --release` on every configuration in `signoff/` on 2026-12-25 ended in SIGNOFF PASS for gd_up, gd_div1 and guidor, and only a last line of SIGNOFF PASS counts as signed off.
