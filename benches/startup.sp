@@ -66,26 +66,24 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata startup_enable.dat en i_vdd i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* ramp VDD with no reference, and turn the reference on at 30 us
-alter Vmode dc = 2
-tran 10n 60u
-let i_iref = i(v.xfix.vm_iref)
-let i_isrc20 = i(v.xfix.vm_isrc20)
-let i_isnk20 = i(v.xfix.vm_isnk20)
-let i_isnk10 = i(v.xfix.vm_isnk10)
-let i_isnk5 = i(v.xfix.vm_isnk5)
-let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
-wrdata startup_late.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
-
-* interrupt the reference for 10 us
-alter Vmode dc = 3
-tran 10n 45u
-let i_iref = i(v.xfix.vm_iref)
-let i_isrc20 = i(v.xfix.vm_isrc20)
-let i_isnk20 = i(v.xfix.vm_isnk20)
-let i_isnk10 = i(v.xfix.vm_isnk10)
-let i_isnk5 = i(v.xfix.vm_isnk5)
-let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
-wrdata startup_gap.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+* Ramp VDD with no reference and turn it on at 30 us (mode 2), then interrupt the
+* reference for 10 us with VDD held (mode 3).
+foreach mode 2 3
+  alter Vmode dc = $mode
+  set record = late
+  set stop = 60u
+  if $mode > 2
+    set record = gap
+    set stop = 45u
+  end
+  tran 10n $stop
+  let i_iref = i(v.xfix.vm_iref)
+  let i_isrc20 = i(v.xfix.vm_isrc20)
+  let i_isnk20 = i(v.xfix.vm_isnk20)
+  let i_isnk10 = i(v.xfix.vm_isnk10)
+  let i_isnk5 = i(v.xfix.vm_isnk5)
+  let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
+  wrdata startup_{$record}.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
+end
 .endc
 .end

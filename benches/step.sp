@@ -34,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 save i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
-foreach mode 0 1 2
+foreach mode 0 1 2 3 4
   alter Vmode dc = $mode
 
   * take the expected final values from the DC solution after the event
@@ -46,27 +46,12 @@ foreach mode 0 1 2
   let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
   wrdata step_final_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-  * run the event itself
-  tran 5n 14u
-  let i_isrc20 = i(v.xfix.vm_isrc20)
-  let i_isnk20 = i(v.xfix.vm_isnk20)
-  let i_isnk10 = i(v.xfix.vm_isnk10)
-  let i_isnk5 = i(v.xfix.vm_isnk5)
-  let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
-  wrdata step_event_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
-end
-
-* overload one pin for 10 us, then give the other outputs 14 us to recover
-foreach mode 3 4
-  alter Vmode dc = $mode
-  op
-  let i_isrc20 = i(v.xfix.vm_isrc20)
-  let i_isnk20 = i(v.xfix.vm_isnk20)
-  let i_isnk10 = i(v.xfix.vm_isnk10)
-  let i_isnk5 = i(v.xfix.vm_isnk5)
-  let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
-  wrdata step_final_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
-  tran 5n 26u
+  * Run the event itself. An overload lasts 10 us, so its record runs 14 us past it.
+  set stop = 14u
+  if $mode > 2
+    set stop = 26u
+  end
+  tran 5n $stop
   let i_isrc20 = i(v.xfix.vm_isrc20)
   let i_isnk20 = i(v.xfix.vm_isnk20)
   let i_isnk10 = i(v.xfix.vm_isnk10)

@@ -5,7 +5,6 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 
 import loop_gain
 import wrdata
@@ -103,16 +102,12 @@ def main(argv):
 
     # write and run the deck
     data = f"injection_{args.name}.dat"
-    deck = folder / f"injection_{args.name}.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, data=data,
+    wrdata.note(f"running injection_{args.name}.sp")
+    wrdata.simulate(folder, f"injection_{args.name}",
+                    DECK.format(header=header, netlist=netlist, root=ROOT, data=data,
                                 injected=inject(cells, args.cell, args.device, args.node),
                                 top=top_level((ROOT / "spice/guidor.sp").read_text(), args.instance, args.cell),
                                 instance=args.instance, node=args.node))
-    wrdata.note(f"running {deck}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"injection_{args.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}), see injection_{args.name}.log")
 
     margin, crossing, dc_gain = loop_gain.measure(folder / data)
     wrdata.report([(f"{args.name}_pm_deg", margin), (f"{args.name}_ugf_hz", crossing),

@@ -5,17 +5,15 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
+import ratio_error
 import wrdata
 from wrdata import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-# output, ratio to IREF
-OUTPUTS = [("isrc20", 1.0), ("isnk20", 1.0), ("isnk10", 0.5), ("isnk5", 0.25), ("isnk2p5", 0.125)]
+OUTPUTS = [(output, ratio) for output, ratio, _ in ratio_error.OUTPUTS]
 
 # Every window runs from 1.4 V to VDD - 0.4 V across its output, measured from the output's own rail.
 WINDOW_LOW = 1.4
@@ -332,23 +330,6 @@ def read_card(path):
         raise MeasurementError(f"{path} holds a parameter that is not a number") from None
 
 
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                    r"no such vector|Unable to open|Undefined parameter|gmin stepping failed|source stepping failed",
-                    re.MULTILINE)
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    found = ERRORS.search(log.read_text(errors="replace"))
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit {done.returncode}"
-        raise MeasurementError(f"ngspice failed on {deck.name} ({reason}), see {log}")
-
-
 def deck(what, supply, temp, header, circuit, dut, top, name):
     start, stop, step = REFERENCE_SWEEP
     return DECK.format(what=what, supply=supply, temp=temp, header=header, circuit=circuit, root=ROOT, dut=dut, top=top,
@@ -363,13 +344,13 @@ def condition_name(kind, supply, temp):
 def run_transistors(folder, header, netlist, supply, temp):
     name = condition_name("transistors", supply, temp)
     circuit = f".include {netlist}\n.include {ROOT}/spice/guidor.sp"
-    simulate(folder, name, deck("transistors", supply, temp, header, circuit, "xdut", "guidor", name))
+    wrdata.simulate(folder, name, deck("transistors", supply, temp, header, circuit, "xdut", "guidor", name))
     return Sweep(folder, name, supply, temp)
 
 
 def run_model(folder, header, card, supply, temp):
     name = condition_name("model", supply, temp)
-    simulate(folder, name, deck("model", supply, temp, header, f".include {card}", "Ndut", "guidor_fit", name))
+    wrdata.simulate(folder, name, deck("model", supply, temp, header, f".include {card}", "Ndut", "guidor_fit", name))
     return Sweep(folder, name, supply, temp)
 
 

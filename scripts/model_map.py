@@ -65,7 +65,7 @@ def run_corner(folder, corner, card, osdi):
                                     data=data_name(corner, supply, temp)) for supply in SUPPLIES for temp in TEMPS)
     text = DECK.format(corner=corner, card=pathlib.Path(card).resolve(), reference=REFERENCE, sunk=sunk,
                        osdi=pathlib.Path(osdi).resolve(), sweeps=sweeps)
-    model_fit.simulate(folder, f"map_{corner}", text)
+    wrdata.simulate(folder, f"map_{corner}", text)
 
 
 def measure(folder, corner, supply, temp):

@@ -11,12 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import ratio_error  # noqa: E402
 import wrdata  # noqa: E402
 from wrdata import MeasurementError  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
-OUTPUTS = [("isrc20", 1.0, "ISRC20"), ("isnk20", 1.0, "ISNK20"), ("isnk10", 0.5, "ISNK10"),
-           ("isnk5", 0.25, "ISNK5"), ("isnk2p5", 0.125, "ISNK2P5")]
+OUTPUTS = [(output, ratio, output.upper()) for output, ratio, _ in ratio_error.OUTPUTS]
 LOOPS = [("gcol", "column"), ("gup", "up"), ("gdn", "ISNK20"), ("g1", "ISNK10"), ("g2", "ISNK5"), ("g3", "ISNK2P5")]
 SIZE = (6.4, 4.0)
 DPI = 100

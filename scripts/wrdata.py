@@ -1,8 +1,9 @@
-"""ngspice wrdata tables"""
+"""ngspice runs and their wrdata tables"""
 
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -109,3 +110,21 @@ def run(main):
         note(f"FAIL {error}")
         sys.exit(1)
     sys.exit(status or 0)
+
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                    r"no such vector|Unable to open|Undefined parameter|gmin stepping failed|source stepping failed",
+                    re.MULTILINE)
+
+
+def simulate(folder, name, text):
+    """Run a deck in batch mode in its folder, and fail on any error that ngspice logs."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    found = ERRORS.search(log.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit {done.returncode}"
+        raise MeasurementError(f"ngspice failed on {deck.name} ({reason}), see {log}")
