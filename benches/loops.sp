@@ -22,12 +22,12 @@ Iinj_gdn 0 xdut.gdn dc 0 ac 0
 Iinj_g1 0 xdut.g1 dc 0 ac 0
 Iinj_g2 0 xdut.g2 dc 0 ac 0
 Iinj_g3 0 xdut.g3 dc 0 ac 0
-Cbrk_gcol xdut.xref.md 0 1e-18
+Cbrk_gcol xdut.mdc 0 1e-18
 Cbrk_gup xdut.xup.md 0 1e-18
-Cbrk_gdn xdut.xdown.md 0 1e-18
-Cbrk_g1 xdut.xdiv1.md 0 1e-18
-Cbrk_g2 xdut.xdiv2.md 0 1e-18
-Cbrk_g3 xdut.xdiv3.md 0 1e-18
+Cbrk_gdn xdut.mdm 0 1e-18
+Cbrk_g1 xdut.md1 0 1e-18
+Cbrk_g2 xdut.md2 0 1e-18
+Cbrk_g3 xdut.md3 0 1e-18
 
 .control
 set wr_singlescale

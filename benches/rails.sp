@@ -18,11 +18,11 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .param gate_rail=0 drain_rail=0
 .ic v(xdut.gcol)={gate_rail*vdd} v(xdut.gup)={gate_rail*vdd} v(xdut.gdn)={gate_rail*vdd}
 + v(xdut.g1)={gate_rail*vdd} v(xdut.g2)={gate_rail*vdd} v(xdut.g3)={gate_rail*vdd}
-+ v(xdut.xref.md)={drain_rail*vdd} v(xdut.xup.md)={drain_rail*vdd} v(xdut.xdown.md)={drain_rail*vdd}
-+ v(xdut.xdiv1.md)={drain_rail*vdd} v(xdut.xdiv2.md)={drain_rail*vdd} v(xdut.xdiv3.md)={drain_rail*vdd}
++ v(xdut.mdc)={drain_rail*vdd} v(xdut.xup.md)={drain_rail*vdd} v(xdut.mdm)={drain_rail*vdd}
++ v(xdut.md1)={drain_rail*vdd} v(xdut.md2)={drain_rail*vdd} v(xdut.md3)={drain_rail*vdd}
 
 .control
-save v(xdut.gdn) v(xdut.xdown.md) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
+save v(xdut.gdn) v(xdut.mdm) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
 foreach gate 0 1
   foreach drain 0 1
@@ -42,7 +42,7 @@ foreach gate 0 1
     let errors[4] = abs(i(v.xfix.vm_isnk2p5)[last]/(0.125*ref) - 1)*100
     let worst = vecmax(errors)
     let gate_start = v(xdut.gdn)[0]
-    let drain_start = v(xdut.xdown.md)[0]
+    let drain_start = v(xdut.mdm)[0]
     echo "rails: GDN starts at $&gate_start V, MNM's drain at $&drain_start V, worst ratio error $&worst % after 40 us"
     echo "rail_err_pct = $&worst"
   end

@@ -7,9 +7,6 @@ E {}
 T {Divider stage 1} -300 -540 0 0 0.6 0.6 {}
 T {VGS near 1.45 V at 10 uA} 11 -104 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.1 V at 10 uA} -183 36 0 0 0.2 0.2 {layer=8}
-T {unit U, top of three} 11 206 0 0 0.2 0.2 {layer=8}
-T {unit U, middle} 11 326 0 0 0.2 0.2 {layer=8}
-T {unit U, bottom} 11 446 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -174 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -34 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 106 0 0 0.2 0.2 {layer=8}
@@ -23,34 +20,13 @@ T {tail 5 uA, VBP copy} 1141 -34 0 0 0.2 0.2 {layer=8}
 T {gm near 17 uS sets unity gain} 798 106 0 0 0.2 0.2 {layer=8}
 T {matches MINF} 1271 106 0 0 0.2 0.2 {layer=8}
 T {dominant pole, 1.5 pF} 415 96 0 0 0.2 0.2 {layer=8}
-T {unit U, top of three} -663 206 0 0 0.2 0.2 {layer=8}
-T {unit U, middle} -623 326 0 0 0.2 0.2 {layer=8}
-T {unit U, bottom} -623 446 0 0 0.2 0.2 {layer=8}
-T {unit U, top of three} -309 206 0 0 0.2 0.2 {layer=8}
-T {unit U, middle} -309 326 0 0 0.2 0.2 {layer=8}
-T {unit U, bottom} -309 446 0 0 0.2 0.2 {layer=8}
 N 0 -140 70 -140 {}
 N 0 -300 0 -170 {}
 N -400 -140 -40 -140 {}
 N -70 0 0 0 {}
 N 0 -110 0 -70 {}
 N 0 -70 0 -30 {}
-N 0 170 70 170 {}
-N 0 290 70 290 {}
-N 0 410 0 440 {}
-N 0 200 0 245 {}
-N 0 245 0 260 {}
-N 0 320 0 365 {}
-N 0 365 0 380 {}
-N -100 170 -40 170 {}
-N -100 290 -40 290 {}
-N -100 410 -40 410 {}
-N -100 170 -100 290 {}
-N -100 290 -100 410 {}
-N 0 440 0 500 {}
 N 0 30 0 100 {}
-N 0 100 0 140 {}
-N -100 100 -100 170 {}
 N 760 -240 760 -210 {}
 N 690 -70 760 -70 {}
 N 690 70 760 70 {}
@@ -112,37 +88,6 @@ N 400 0 760 0 {}
 N 400 0 400 30 {}
 N 400 90 400 500 {}
 N 260 -60 260 0 {}
-N -590 170 -520 170 {}
-N -590 290 -520 290 {}
-N -520 410 -520 440 {}
-N -520 200 -520 245 {}
-N -520 245 -520 260 {}
-N -520 320 -520 365 {}
-N -520 365 -520 380 {}
-N -480 170 -420 170 {}
-N -480 290 -420 290 {}
-N -480 410 -420 410 {}
-N -420 170 -420 290 {}
-N -420 290 -420 410 {}
-N -520 440 -520 500 {}
-N -520 100 -520 140 {}
-N -320 170 -250 170 {}
-N -320 290 -250 290 {}
-N -320 410 -320 440 {}
-N -320 200 -320 245 {}
-N -320 245 -320 260 {}
-N -320 320 -320 365 {}
-N -320 365 -320 380 {}
-N -420 170 -360 170 {}
-N -420 290 -360 290 {}
-N -420 410 -360 410 {}
-N -320 440 -320 500 {}
-N -320 100 -320 140 {}
-N -420 100 -420 170 {}
-N -700 100 -520 100 {}
-N -520 100 -420 100 {}
-N -420 100 -320 100 {}
-N -320 100 -100 100 {}
 N -700 500 -520 500 {}
 N -520 500 -320 500 {}
 N -320 500 0 500 {}
@@ -152,14 +97,14 @@ N 760 500 1520 500 {}
 N 560 -290 760 -290 {}
 C {devices/iopin.sym} 560 -290 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -700 500 0 1 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/ipin.sym} -700 100 0 0 {name=p3 lab=IREF sim_pinnumber=3}
-C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ISNK sim_pinnumber=4}
-C {devices/iopin.sym} 260 -60 0 0 {name=p5 lab=G1 sim_pinnumber=5}
-C {devices/ipin.sym} -400 -140 0 0 {name=p6 lab=VPROT sim_pinnumber=6}
-C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=8}
-C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=9}
-C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=10}
+C {devices/ipin.sym} -700 100 0 0 {name=p3 lab=VGN sim_pinnumber=3}
+C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ISNK sim_pinnumber=5}
+C {devices/iopin.sym} 260 -60 0 0 {name=p5 lab=G1 sim_pinnumber=6}
+C {devices/ipin.sym} -400 -140 0 0 {name=p6 lab=VPROT sim_pinnumber=7}
+C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=8}
+C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=9}
+C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=10}
+C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=11}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -140 0 0 {name=MP1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -177,32 +122,9 @@ w=40u
 l=1u}
 C {devices/lab_pin.sym} -70 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 0 -70 0 1 {name=l2 sig_type=std_logic lab=SD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 170 0 0 {name=MH1U[1:4]A
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} 70 170 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=MH1U[1:4]B
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} 70 290 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 410 0 0 {name=MH1U[1:4]C
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
-C {devices/lab_wire.sym} 0 245 0 1 {name=l5 sig_type=std_logic lab=MH1U[1:4]_1}
-C {devices/lab_wire.sym} 0 365 0 1 {name=l6 sig_type=std_logic lab=MH1U[1:4]_2}
-C {devices/lab_wire.sym} 0 100 0 0 {name=l7 sig_type=std_logic lab=MD}
+C {devices/iopin.sym} 0 100 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -210 0 1 {name=MPTO
 model=sg13_hv_pmos
 spiceprefix=X
@@ -297,7 +219,7 @@ w=10u
 l=4u}
 C {devices/lab_wire.sym} 1070 0 0 0 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1070 70 0 1 {name=l24 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 1190 70 0 0 {name=l25 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1190 70 0 0 {name=l25 sig_type=std_logic lab=VGN}
 C {devices/lab_wire.sym} 880 140 0 0 {name=l26 sig_type=std_logic lab=ON}
 C {devices/lab_wire.sym} 1420 140 0 0 {name=l27 sig_type=std_logic lab=OND}
 C {sg13g2_pr/cap_cmim.sym} 400 60 0 0 {name=CC
@@ -306,53 +228,7 @@ spiceprefix=X
 m=1
 w=31.6e-6
 l=31.6e-6}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 170 0 1 {name=MNRA[1:4]A
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -590 170 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 290 0 1 {name=MNRA[1:4]B
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -590 290 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 410 0 1 {name=MNRA[1:4]C
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
-C {devices/lab_wire.sym} -520 245 0 0 {name=l30 sig_type=std_logic lab=MNRA[1:4]_1}
-C {devices/lab_wire.sym} -520 365 0 0 {name=l31 sig_type=std_logic lab=MNRA[1:4]_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 170 0 0 {name=MNRB[1:4]A
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -250 170 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 290 0 0 {name=MNRB[1:4]B
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -250 290 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 410 0 0 {name=MNRB[1:4]C
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
-C {devices/lab_wire.sym} -320 245 0 1 {name=l34 sig_type=std_logic lab=MNRB[1:4]_1}
-C {devices/lab_wire.sym} -320 365 0 1 {name=l35 sig_type=std_logic lab=MNRB[1:4]_2}

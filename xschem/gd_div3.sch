@@ -7,9 +7,6 @@ E {}
 T {Divider stage 3} -300 -540 0 0 0.6 0.6 {}
 T {VGS near 1.45 V at 2.5 uA} 11 -104 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.1 V at 2.5 uA} -189 36 0 0 0.2 0.2 {layer=8}
-T {unit U, top of three} 11 206 0 0 0.2 0.2 {layer=8}
-T {unit U, middle} 11 326 0 0 0.2 0.2 {layer=8}
-T {unit U, bottom} 11 446 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -174 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -34 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 106 0 0 0.2 0.2 {layer=8}
@@ -23,17 +20,6 @@ T {tail 5 uA, VBP copy} 1141 -34 0 0 0.2 0.2 {layer=8}
 T {gm near 17 uS sets unity gain} 798 106 0 0 0.2 0.2 {layer=8}
 T {matches MINF} 1271 106 0 0 0.2 0.2 {layer=8}
 T {dominant pole, 1.5 pF} 415 96 0 0 0.2 0.2 {layer=8}
-T {unit U, top of three} -549 206 0 0 0.2 0.2 {layer=8}
-T {unit U, middle} -549 326 0 0 0.2 0.2 {layer=8}
-T {unit U, bottom} -549 446 0 0 0.2 0.2 {layer=8}
-T {dummy unit, every terminal on VSS} -650 70 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} -255 -370 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} -15 -370 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} 225 -370 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} 465 -370 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} -125 -190 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} 155 110 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} -285 150 0 0 0.2 0.2 {layer=8}
 N 0 -140 70 -140 {}
 N 0 -300 0 -240 {}
 N 0 -240 0 -170 {}
@@ -41,23 +27,8 @@ N -400 -140 -40 -140 {}
 N -70 0 0 0 {}
 N 0 -110 0 -70 {}
 N 0 -70 0 -30 {}
-N 0 170 70 170 {}
-N 0 290 70 290 {}
-N 0 410 0 440 {}
-N 0 200 0 245 {}
-N 0 245 0 260 {}
-N 0 320 0 365 {}
-N 0 365 0 380 {}
-N -100 170 -40 170 {}
-N -100 290 -40 290 {}
-N -100 410 -40 410 {}
-N -100 170 -100 290 {}
-N -100 290 -100 410 {}
-N 0 440 0 500 {}
 N 0 30 0 60 {}
 N 0 60 0 100 {}
-N 0 100 0 140 {}
-N -100 100 -100 170 {}
 N 760 -240 760 -210 {}
 N 690 -70 760 -70 {}
 N 690 70 760 70 {}
@@ -120,24 +91,6 @@ N 400 0 400 30 {}
 N 400 90 400 500 {}
 N 260 -60 260 0 {}
 N -400 100 -300 100 {}
-N -300 100 -100 100 {}
-N -560 170 -490 170 {}
-N -560 290 -490 290 {}
-N -560 410 -560 440 {}
-N -560 200 -560 245 {}
-N -560 245 -560 260 {}
-N -560 320 -560 365 {}
-N -560 365 -560 380 {}
-N -660 170 -600 170 {}
-N -660 290 -600 290 {}
-N -660 410 -600 410 {}
-N -660 170 -660 290 {}
-N -660 290 -660 410 {}
-N -560 440 -560 500 {}
-N -560 100 -560 140 {}
-N -660 100 -560 100 {}
-N -660 100 -660 170 {}
-N -660 410 -660 500 {}
 N -700 500 -660 500 {}
 N -660 500 -560 500 {}
 N -560 500 0 500 {}
@@ -145,30 +98,17 @@ N 0 500 400 500 {}
 N 400 500 760 500 {}
 N 760 500 1520 500 {}
 N 560 -290 760 -290 {}
-N -350 -420 -270 -420 {}
-N -270 -360 -270 -340 {}
-N -110 -420 -30 -420 {}
-N -30 -360 -30 -340 {}
-N 130 -420 210 -420 {}
-N 210 -360 210 -340 {}
-N 370 -420 450 -420 {}
-N 450 -360 450 -340 {}
-N -140 -240 0 -240 {}
-N -140 -180 -140 -160 {}
-N 0 60 140 60 {}
-N 140 120 140 140 {}
 N -300 100 -300 100 {}
-N -300 160 -300 180 {}
 C {devices/iopin.sym} 560 -290 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -700 500 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -400 100 0 0 {name=p3 lab=VGN sim_pinnumber=3}
-C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ISNK sim_pinnumber=4}
-C {devices/iopin.sym} 260 -60 0 0 {name=p5 lab=G3 sim_pinnumber=5}
-C {devices/ipin.sym} -400 -140 0 0 {name=p6 lab=VPROT sim_pinnumber=6}
-C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=8}
-C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=9}
-C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=10}
+C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ISNK sim_pinnumber=5}
+C {devices/iopin.sym} 260 -60 0 0 {name=p5 lab=G3 sim_pinnumber=6}
+C {devices/ipin.sym} -400 -140 0 0 {name=p6 lab=VPROT sim_pinnumber=7}
+C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=8}
+C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=9}
+C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=10}
+C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=11}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -140 0 0 {name=MP3
 model=sg13_hv_nmos
 spiceprefix=X
@@ -186,32 +126,9 @@ w=10u
 l=1u}
 C {devices/lab_pin.sym} -70 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 0 -70 0 1 {name=l2 sig_type=std_logic lab=SD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 170 0 0 {name=MH3A
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} 70 170 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 290 0 0 {name=MH3B
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} 70 290 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 410 0 0 {name=MH3C
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
-C {devices/lab_wire.sym} 0 245 0 1 {name=l5 sig_type=std_logic lab=MH3_1}
-C {devices/lab_wire.sym} 0 365 0 1 {name=l6 sig_type=std_logic lab=MH3_2}
-C {devices/lab_wire.sym} 0 100 0 0 {name=l7 sig_type=std_logic lab=MD}
+C {devices/iopin.sym} 0 100 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -210 0 1 {name=MPTO
 model=sg13_hv_pmos
 spiceprefix=X
@@ -315,56 +232,12 @@ spiceprefix=X
 m=1
 w=31.6e-6
 l=31.6e-6}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 170 0 0 {name=MDUMA
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -490 170 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 290 0 0 {name=MDUMB
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
 C {devices/lab_pin.sym} -490 290 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -580 410 0 0 {name=MDUMC
-model=sg13_hv_nmos
-spiceprefix=X
-ng=3
-m=1
-w=30u
-l=10u}
-C {devices/lab_wire.sym} -560 245 0 1 {name=l30 sig_type=std_logic lab=MDUM_1}
-C {devices/lab_wire.sym} -560 365 0 1 {name=l31 sig_type=std_logic lab=MDUM_2}
-C {devices/capa.sym} -270 -390 0 0 {name=CWVBP
-m=1
-value=30f}
 C {devices/lab_pin.sym} -270 -340 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} -30 -390 0 0 {name=CWVCP
-m=1
-value=30f}
 C {devices/lab_pin.sym} -30 -340 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 210 -390 0 0 {name=CWVCN
-m=1
-value=30f}
 C {devices/lab_pin.sym} 210 -340 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 450 -390 0 0 {name=CWVBN
-m=1
-value=30f}
 C {devices/lab_pin.sym} 450 -340 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -140 -210 0 0 {name=CWISNK
-m=1
-value=100f}
 C {devices/lab_pin.sym} -140 -160 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 140 90 0 0 {name=CWMD
-m=1
-value=50f}
 C {devices/lab_pin.sym} 140 140 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -300 130 0 0 {name=CWVGN
-m=1
-value=150f}
 C {devices/lab_pin.sym} -300 180 0 0 {name=l38 sig_type=std_logic lab=VSS}

@@ -8,9 +8,6 @@ T {Reference column and amplifier bias} -240 -660 0 0 0.5 0.5 {}
 T {column copy into the up mirror's diode} -200 -560 0 0 0.3 0.3 {}
 T {VGS near 1.45 V at 20 uA} 30 -264 0 0 0.2 0.2 {layer=4}
 T {VDSsat near 0.1 V at 20 uA} 30 -124 0 0 0.2 0.2 {layer=4}
-T {unit U, top of three} 30 36 0 0 0.2 0.2 {layer=4}
-T {unit U, middle} 30 156 0 0 0.2 0.2 {layer=4}
-T {unit U, bottom} 30 276 0 0 0.2 0.2 {layer=4}
 T {Keep MNCS under 1.7 V at 3.6 V through the VGS of MNCP. Above about 2 V
 the hv NMOS adds impact ionization current that leaves through the
 substrate, and no loop sees it.} -240 -520 0 0 0.2 0.2 {layer=4}
@@ -55,30 +52,13 @@ T {VBP copy, 5 uA} 1650 696 0 0 0.2 0.2 {layer=4}
 T {folding node
 near 0.45 V} 1630 1236 0 1 0.2 0.2 {layer=4}
 T {switch} 1850 1236 0 1 0.2 0.2 {layer=4}
-T {estimated wire loads} 2340 420 0 0 0.3 0.3 {}
 N 20 -330 20 -400 {lab=VCOL}
 N 20 -400 -80 -400 {lab=VCOL}
 N 20 -270 20 -230 {lab=SD}
 N 20 -230 20 -190 {lab=SD}
 N 20 -130 20 -80 {lab=MD}
-N 20 -80 20 -30 {lab=MD}
-N 20 30 20 70 {lab=MNC[1:8]_1}
-N 20 70 20 90 {lab=MNC[1:8]_1}
-N 20 150 20 190 {lab=MNC[1:8]_2}
-N 20 190 20 210 {lab=MNC[1:8]_2}
-N 20 240 20 270 {lab=VSS}
-N 20 270 20 380 {lab=VSS}
 N 20 -300 130 -300 {lab=VSS}
 N 20 -160 130 -160 {lab=VSS}
-N 20 0 130 0 {lab=VSS}
-N 20 120 130 120 {lab=VSS}
-N -20 0 -60 0 {lab=VGN}
-N -60 0 -60 60 {lab=VGN}
-N -60 60 -60 120 {lab=VGN}
-N -60 120 -60 240 {lab=VGN}
-N -60 240 -20 240 {lab=VGN}
-N -20 120 -60 120 {lab=VGN}
-N -60 60 -160 60 {lab=VGN}
 N -20 -300 -120 -300 {lab=VPROT}
 N -20 -160 -80 -160 {lab=GCOL}
 N 650 -320 650 -350 {lab=VDD}
@@ -215,20 +195,6 @@ N 1860 1170 1860 1140 {lab=VCN}
 N 1860 1140 1720 1140 {lab=VCN}
 N 1640 1000 1720 1000 {lab=VCN}
 N 1900 1200 1940 1200 {lab=ENB}
-N 2380 640 2380 560 {lab=VDD}
-N 2380 700 2380 740 {lab=VBP}
-N 2540 640 2540 560 {lab=VDD}
-N 2540 700 2540 740 {lab=VCP}
-N 2380 1230 2380 1320 {lab=VSS}
-N 2380 1170 2380 1120 {lab=VGN}
-N 2540 1230 2540 1320 {lab=VSS}
-N 2540 1170 2540 1120 {lab=MD}
-N 2700 1230 2700 1320 {lab=VSS}
-N 2700 1170 2700 1120 {lab=VCOL}
-N 2860 1230 2860 1320 {lab=VSS}
-N 2860 1170 2860 1120 {lab=VBN}
-N 3020 1230 3020 1320 {lab=VSS}
-N 3020 1170 3020 1120 {lab=VCN}
 N 300 -440 650 -440 {lab=VDD}
 N 650 -440 1100 -440 {lab=VDD}
 N 1100 -440 1520 -440 {lab=VDD}
@@ -240,8 +206,6 @@ N 780 560 1160 560 {lab=VDD}
 N 1160 560 1380 560 {lab=VDD}
 N 1380 560 1640 560 {lab=VDD}
 N 1640 560 2260 560 {lab=VDD}
-N 2260 560 2380 560 {lab=VDD}
-N 2380 560 2540 560 {lab=VDD}
 N -240 380 -200 380 {lab=VSS}
 N -200 380 20 380 {lab=VSS}
 N 20 380 1100 380 {lab=VSS}
@@ -254,11 +218,6 @@ N 560 1320 780 1320 {lab=VSS}
 N 780 1320 1160 1320 {lab=VSS}
 N 1160 1320 1640 1320 {lab=VSS}
 N 1640 1320 1860 1320 {lab=VSS}
-N 1860 1320 2380 1320 {lab=VSS}
-N 2380 1320 2540 1320 {lab=VSS}
-N 2540 1320 2700 1320 {lab=VSS}
-N 2700 1320 2860 1320 {lab=VSS}
-N 2860 1320 3020 1320 {lab=VSS}
 C {devices/iopin.sym} 300 -440 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -240 380 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MNCP
@@ -275,34 +234,13 @@ ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC[1:8]A
-l=10u
-w=30u
-ng=3
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=MNC[1:8]B
-l=10u
-w=30u
-ng=3
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=MNC[1:8]C
-l=10u
-w=30u
-ng=3
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/iopin.sym} -80 -400 0 1 {name=p3 lab=VCOL sim_pinnumber=6}
+C {devices/iopin.sym} -80 -400 0 1 {name=p3 lab=VCOL sim_pinnumber=7}
 C {devices/lab_pin.sym} 130 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 130 -160 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 130 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 130 120 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -160 60 0 0 {name=p4 lab=VGN sim_pinnumber=3}
-C {devices/ipin.sym} -120 -300 0 0 {name=p5 lab=VPROT sim_pinnumber=8}
+C {devices/ipin.sym} -120 -300 0 0 {name=p5 lab=VPROT sim_pinnumber=9}
 C {devices/lab_pin.sym} -80 -160 0 0 {name=l5 sig_type=std_logic lab=GCOL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 630 -320 0 0 {name=MTAIL
 l=4u
@@ -399,7 +337,7 @@ w=31.6u
 l=31.6u
 m=1
 spiceprefix=X}
-C {devices/iopin.sym} 1920 -70 0 0 {name=p6 lab=GCOL sim_pinnumber=7}
+C {devices/iopin.sym} 1920 -70 0 0 {name=p6 lab=GCOL sim_pinnumber=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 660 0 0 {name=MOFFBP
 l=0.5u
 w=2u
@@ -429,10 +367,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 410 1000 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} 0 660 0 0 {name=p7 lab=EN sim_pinnumber=4}
+C {devices/ipin.sym} 0 660 0 0 {name=p7 lab=EN sim_pinnumber=5}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l20 sig_type=std_logic lab=VGN}
-C {devices/opin.sym} 500 740 0 0 {name=p8 lab=VBP sim_pinnumber=10}
+C {devices/opin.sym} 500 740 0 0 {name=p8 lab=VBP sim_pinnumber=11}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 660 0 0 {name=MBPN
 l=4u
 w=16u
@@ -454,8 +392,8 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/opin.sym} 980 1140 0 0 {name=p9 lab=VBN sim_pinnumber=9}
-C {devices/ipin.sym} 480 1200 0 0 {name=p10 lab=ENB sim_pinnumber=5}
+C {devices/opin.sym} 980 1140 0 0 {name=p9 lab=VBN sim_pinnumber=10}
+C {devices/ipin.sym} 480 1200 0 0 {name=p10 lab=ENB sim_pinnumber=6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 660 0 0 {name=MBCP
 l=4u
 w=6u
@@ -477,7 +415,7 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/opin.sym} 1240 1000 0 0 {name=p11 lab=VCP sim_pinnumber=12}
+C {devices/opin.sym} 1240 1000 0 0 {name=p11 lab=VCP sim_pinnumber=13}
 C {devices/lab_pin.sym} 1460 660 0 1 {name=l21 sig_type=std_logic lab=EN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 660 0 0 {name=MBPC
 l=4u
@@ -501,40 +439,17 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 660 0 0 {name=l22 sig_type=std_logic lab=VBP}
-C {devices/opin.sym} 1720 1000 0 0 {name=p12 lab=VCN sim_pinnumber=11}
+C {devices/opin.sym} 1720 1000 0 0 {name=p12 lab=VCN sim_pinnumber=12}
 C {devices/lab_pin.sym} 1940 1200 0 1 {name=l23 sig_type=std_logic lab=ENB}
-C {devices/capa.sym} 2380 670 2 0 {name=CWVBP
-m=1
-value=100f}
 C {devices/lab_pin.sym} 2380 740 0 0 {name=l24 sig_type=std_logic lab=VBP}
-C {devices/capa.sym} 2540 670 2 0 {name=CWVCP
-m=1
-value=100f}
 C {devices/lab_pin.sym} 2540 740 0 0 {name=l25 sig_type=std_logic lab=VCP}
-C {devices/capa.sym} 2380 1200 0 0 {name=CWVGN
-m=1
-value=150f}
 C {devices/lab_pin.sym} 2380 1120 0 0 {name=l26 sig_type=std_logic lab=VGN}
-C {devices/capa.sym} 2540 1200 0 0 {name=CWMD
-m=1
-value=50f}
 C {devices/lab_pin.sym} 2540 1120 0 0 {name=l27 sig_type=std_logic lab=MD}
-C {devices/capa.sym} 2700 1200 0 0 {name=CWVCOL
-m=1
-value=100f}
 C {devices/lab_pin.sym} 2700 1120 0 0 {name=l28 sig_type=std_logic lab=VCOL}
-C {devices/capa.sym} 2860 1200 0 0 {name=CWVBN
-m=1
-value=100f}
 C {devices/lab_pin.sym} 2860 1120 0 0 {name=l29 sig_type=std_logic lab=VBN}
-C {devices/capa.sym} 3020 1200 0 0 {name=CWVCN
-m=1
-value=100f}
 C {devices/lab_pin.sym} 3020 1120 0 0 {name=l30 sig_type=std_logic lab=VCN}
-C {devices/lab_wire.sym} 200 -80 0 0 {name=l31 sig_type=std_logic lab=MD}
+C {devices/iopin.sym} 200 -80 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {devices/lab_wire.sym} 20 -230 0 1 {name=l32 sig_type=std_logic lab=SD}
-C {devices/lab_wire.sym} 20 70 0 1 {name=l33 sig_type=std_logic lab=MNC[1:8]_1}
-C {devices/lab_wire.sym} 20 190 0 1 {name=l34 sig_type=std_logic lab=MNC[1:8]_2}
 C {devices/lab_wire.sym} 740 -250 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_wire.sym} 1480 140 0 0 {name=l36 sig_type=std_logic lab=ON}
 C {devices/lab_wire.sym} 1060 100 0 0 {name=l37 sig_type=std_logic lab=OND}

@@ -30,8 +30,6 @@ stays low at 125 C} 1310 142 0 0 0.2 0.2 {layer=4}
 T {twice the NMOS width} 1675 -120 0 0 0.2 0.2 {layer=4}
 T {drives five
 protection gates} 1610 140 0 0 0.2 0.2 {layer=4}
-T {estimated wire load,
-runs to five cells} 1735 62 0 0 0.2 0.2 {layer=4}
 T {twice the NMOS width} 2095 -120 0 0 0.2 0.2 {layer=4}
 T {drives the bias enable
 and GUP hold} 2030 140 0 0 0.2 0.2 {layer=4}
@@ -54,7 +52,6 @@ N -160 0 -40 0 {lab=EN}
 N 20 0 80 0 {lab=ENB}
 N 80 0 80 -40 {lab=ENB}
 N 80 -40 120 -40 {lab=ENB}
-N 200 60 200 240 {lab=VSS}
 N 380 100 340 100 {lab=ENB}
 N 340 100 340 0 {lab=ENB}
 N 420 100 420 130 {lab=VSS}
@@ -100,7 +97,6 @@ N 1220 0 1480 0 {lab=ENB}
 N 1480 0 1540 0 {lab=ENB}
 N 1600 0 1720 0 {lab=VPROT}
 N 1720 0 1760 0 {lab=VPROT}
-N 1720 60 1720 240 {lab=VSS}
 N 1480 0 1480 -180 {lab=ENB}
 N 1480 -180 1960 -180 {lab=ENB}
 N 1960 -180 1960 -100 {lab=ENB}
@@ -117,7 +113,6 @@ N 1960 100 1980 100 {lab=ENB}
 N 2020 0 2180 0 {lab=ENI}
 N 2180 0 2300 0 {lab=ENI}
 N 2300 0 2420 0 {lab=ENI}
-N 2180 60 2180 240 {lab=VSS}
 N 2300 0 2300 -100 {lab=ENI}
 N 2300 -100 2320 -100 {lab=ENI}
 N 2360 -100 2360 -130 {lab=VDD}
@@ -137,7 +132,6 @@ N 1080 240 1300 240 {lab=VSS}
 N 1300 240 1600 240 {lab=VSS}
 N 1600 240 1720 240 {lab=VSS}
 N 1720 240 2020 240 {lab=VSS}
-N 2020 240 2180 240 {lab=VSS}
 C {devices/iopin.sym} -200 -240 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -200 240 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -160 0 0 0 {name=p3 lab=EN sim_pinnumber=3}
@@ -156,9 +150,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/opin.sym} 120 -40 0 0 {name=p4 lab=ENB sim_pinnumber=5}
-C {devices/capa.sym} 200 30 0 0 {name=CWENB
-m=1
-value=50f}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MOFFGCOL
 l=1u
 w=1u
@@ -214,9 +205,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/opin.sym} 1760 0 0 0 {name=p10 lab=VPROT sim_pinnumber=6}
-C {devices/capa.sym} 1720 30 0 0 {name=CWPROT
-m=1
-value=100f}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=MPENI
 l=0.4u
 w=2u
@@ -232,9 +220,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/opin.sym} 2420 0 0 0 {name=p11 lab=ENI sim_pinnumber=4}
-C {devices/capa.sym} 2180 30 0 0 {name=CWENI
-m=1
-value=50f}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2340 -100 0 0 {name=MOFFGUP
 l=1u
 w=1u
