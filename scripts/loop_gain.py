@@ -2,6 +2,7 @@
 """Loop phase margin"""
 
 import argparse
+import pathlib
 
 import numpy as np
 
@@ -51,11 +52,20 @@ def measure(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Phase margin, unity-gain frequency and DC gain of each loop's return ratio.")
-    parser.add_argument("files", nargs="+", help="wrdata tables with frequency, t_re and t_im, one loop each")
+    parser.add_argument("--dir", required=True, type=pathlib.Path, help="folder of the loop tables")
+    parser.add_argument("--loops", required=True, help="comma-separated loops, each with a table at every position")
+    parser.add_argument("--positions", required=True, help="comma-separated bench positions of every loop")
     args = parser.parse_args(argv)
 
+    # name every table that the bench must have written
+    files = [args.dir / f"loop_{loop}_{position}.dat" for loop in args.loops.split(",")
+             for position in args.positions.split(",")]
+    missing = [path.name for path in files if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"{args.dir}: no table {', '.join(missing)}")
+
     figures = []
-    for path in args.files:
+    for path in files:
         margin, ugf, dc_gain = measure(path)
         wrdata.note(f"{path}: pm {margin:.2f} deg at {ugf:.6g} Hz, dc gain {dc_gain:.2f} dB")
         figures += [("pm_deg", margin), ("ugf_hz", ugf), ("dc_gain_db", dc_gain)]

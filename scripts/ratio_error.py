@@ -2,6 +2,7 @@
 """Output ratio error"""
 
 import argparse
+import os
 
 import numpy as np
 
@@ -18,14 +19,32 @@ OUTPUTS = [
 ]
 MIN_POINTS = 3
 
+# compliance window of each bench voltage against VDD: lowest, and highest less VDD
+WINDOWS = {"v_src": (0.4, -1.4), "v_snk": (1.4, -0.4)}
 
-def measure(path, outputs=OUTPUTS, reference_name="i_iref"):
+
+def check_sweep(path, data, count, points, vdd, voltages):
+    """Fail unless the sweep has every point and each bench voltage covers its whole window."""
+    if points is not None and count != points:
+        raise MeasurementError(f"{path}: {count} points, the sweep has {points}")
+    if vdd is None:
+        return
+    for name in voltages:
+        low, high = WINDOWS[name][0], vdd + WINDOWS[name][1]
+        voltage = data[name]
+        if voltage.min() > low + 1e-9 or voltage.max() < high - 1e-9:
+            raise MeasurementError(f"{path}: {name} runs from {voltage.min():.4g} V to {voltage.max():.4g} V, "
+                                   f"short of its window of {low:.4g} V to {high:.4g} V")
+
+
+def measure(path, outputs=OUTPUTS, reference_name="i_iref", points=None, vdd=None):
     table = wrdata.read(path)
     voltages = sorted({voltage_name for _, _, voltage_name in outputs})
     names = [reference_name] + ["i_" + output for output, _, _ in outputs] + voltages
     data = table.columns(names)
     if len(table) < MIN_POINTS:
         raise MeasurementError(f"{path}: {len(table)} points, at least {MIN_POINTS} needed")
+    check_sweep(path, data, len(table), points, vdd, voltages)
 
     # check the reference
     reference = data[reference_name]
@@ -60,7 +79,13 @@ def main(argv):
     parser.add_argument("files", nargs="+", help="wrdata tables of the ratio sweeps")
     parser.add_argument("--outputs", help="comma-separated outputs of one block (default: every output)")
     parser.add_argument("--reference", default="i_iref", help="column of the current that the ratios refer to")
+    parser.add_argument("--points", type=int, required=True, help="points that every sweep must hold")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
+                        help="supply, for the windows that the bench voltages must cover (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
+    if args.vdd is None:
+        raise MeasurementError("no supply given (--vdd or SIGNOFF_VDD), so the windows cannot be checked")
+    wrdata.note(f"windows at VDD = {args.vdd:g} V, {args.points} points a sweep")
 
     outputs = OUTPUTS
     if args.outputs:
@@ -74,7 +99,7 @@ def main(argv):
     worst_error = {output: 0.0 for output, _, _ in outputs}
     worst_change = 0.0
     for path in args.files:
-        errors, changes = measure(path, outputs, args.reference)
+        errors, changes = measure(path, outputs, args.reference, args.points, args.vdd)
         for output in worst_error:
             worst_error[output] = max(worst_error[output], errors[output])
         worst_change = max(worst_change, max(changes.values()))

@@ -155,7 +155,7 @@ def block_sweep(path, output, ratio, voltage_name, error):
     reference = 20e-6 * np.linspace(0.999, 1.001, POINTS)
     columns = {"v-sweep": np.linspace(0, 1, POINTS), "i_ref": reference,
                "i_" + output: ratio * reference * (1 + np.asarray(error) / 100),
-               voltage_name: np.linspace(1.3, 3.3, POINTS)}
+               voltage_name: np.linspace(0.3, 3.3, POINTS)}
     return write_table(path, columns)
 
 
@@ -176,5 +176,35 @@ def test_one_block_fails_on_unknown_output_or_reference(tmp_path):
     fails(run(path, "--outputs", "isnk10")[0], "i_iref")
 
 
-def run(*args):
-    return run_script("ratio_error.py", *args)
+def run(*args, points=POINTS, vdd=2.7):
+    return run_script("ratio_error.py", "--points", points, "--vdd", vdd, *args)
+
+
+@pytest.mark.parametrize("voltage_name, end", [("v_src", 0), ("v_src", -1), ("v_snk", 0), ("v_snk", -1)])
+def test_fails_on_sweep_short_of_window_end(tmp_path, voltage_name, end):
+    # Move one end of one bench voltage 50 mV inside its window (0.4 V to 1.3 V and 1.4 V to 2.3 V at 2.7 V).
+    path = sweep(tmp_path / "ratio.txt")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index(voltage_name)
+    rows = lines[1:]
+    inside = {("v_src", 0): 0.45, ("v_src", -1): 1.25, ("v_snk", 0): 1.45, ("v_snk", -1): 2.25}
+    values = np.array([float(row[column]) for row in rows])
+    values = np.clip(values, inside[(voltage_name, 0)] if end == 0 else -1, inside[(voltage_name, -1)] if end else 9)
+    for row, value in zip(rows, values):
+        row[column] = f"{value: .8e}"
+    path.write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
+    fails(run(path)[0], f"{voltage_name} runs from")
+    assert run(sweep(tmp_path / "whole.txt"))[0].returncode == 0
+
+
+def test_fails_on_missing_point(tmp_path):
+    path = sweep(tmp_path / "ratio.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5] + lines[6:]) + "\n")
+    fails(run(path)[0], f"{POINTS - 1} points, the sweep has {POINTS}")
+
+
+def test_fails_without_supply(tmp_path):
+    path = sweep(tmp_path / "ratio.txt")
+    result = run_script("ratio_error.py", "--points", POINTS, path)[0]
+    assert result.returncode != 0
