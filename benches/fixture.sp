@@ -47,3 +47,11 @@ XMBC vcn vcn 0 0 sg13_hv_nmos w=1u l=4u ng=1
 XMBNC vcp vbn 0 0 sg13_hv_nmos w=8u l=4u ng=1
 XMBCP vcp vcp vdd vdd sg13_hv_pmos w=6u l=4u ng=1
 .ends tb_bias
+
+* stand in for a group of k array units on VGN, for the benches of one loop cell alone: each of the three
+* series devices is k units' fingers side by side, 10 um wide each as in the array
+.subckt tb_units drain gate source k=1
+XA drain gate inner1 source sg13_hv_nmos w={30u*k} l=10u ng={3*k}
+XB inner1 gate inner2 source sg13_hv_nmos w={30u*k} l=10u ng={3*k}
+XC inner2 gate source source sg13_hv_nmos w={30u*k} l=10u ng={3*k}
+.ends tb_units
