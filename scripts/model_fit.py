@@ -28,7 +28,6 @@ BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 # supply (V) and temperature (C) of each simulated condition
 FIT_CONDITIONS = [(2.7, -40.0), (2.7, 27.0), (2.7, 125.0), (3.6, -40.0), (3.6, 27.0), (3.6, 125.0)]
 HELD_OUT_CONDITIONS = [(2.7, 75.0), (3.6, 75.0), (3.15, 0.0)]
-SUPPLY_ENDS = (2.7, 3.6)
 STEP = 0.01
 REFERENCE_SWEEP = (4e-6, 40e-6, 2e-6)
 ITERATIONS = 60
@@ -297,6 +296,7 @@ class Sweep:
         if np.any(self.reference <= 0):
             raise MeasurementError(f"{table.path}: the IREF pin current falls to 0 A or below, so no ratio is defined")
         self.drop = {output: data[f"drop_{output}"] for output, _ in OUTPUTS}
+        self.current = {output: data[f"i_{output}"] for output, _ in OUTPUTS}
         self.ratio = {output: data[f"i_{output}"] / (share * self.reference) for output, share in OUTPUTS}
         sweep = wrdata.read(folder / f"{name}_reference.dat", min_rows=5)
         self.sweep_volts, self.sweep_current = sweep.column("v_iref"), sweep.column("i_iref")
@@ -411,20 +411,22 @@ def fit(sweeps):
 
 
 def compare(pairs):
-    """Held-out agreement, edges from both, and the model's margin to the windows."""
+    """Held-out agreement on ratio error and absolute current, edges from both, and the model's margin to the windows."""
     agreement, edge_gap, margin, pin_gap, compared = 0.0, 0.0, np.inf, 0.0, 0
+    current_gap = {output: 0.0 for output, _ in OUTPUTS}
     for transistors, model, held_out in pairs:
         pin_gap = max(pin_gap, float(np.max(np.abs(model.reference_volts - transistors.reference_volts))))
         for output, _ in OUTPUTS:
-            # compare the ratio error inside the window on held-out points
-            if transistors.supply in SUPPLY_ENDS:
-                used = transistors.window(output)
-                if not held_out:
-                    used[0::2] = False
-                if np.any(used):
-                    gap = np.abs(model.ratio[output][used] - transistors.ratio[output][used]) * 100
-                    agreement = max(agreement, float(np.max(gap)))
-                    compared += int(np.count_nonzero(used))
+            # compare ratio error and current inside the window on every point that the fit did not use
+            used = transistors.window(output)
+            if not held_out:
+                used[0::2] = False
+            if np.any(used):
+                gap = np.abs(model.ratio[output][used] - transistors.ratio[output][used]) * 100
+                agreement = max(agreement, float(np.max(gap)))
+                share = np.abs(model.current[output][used] / transistors.current[output][used] - 1) * 100
+                current_gap[output] = max(current_gap[output], float(np.max(share)))
+                compared += int(np.count_nonzero(used))
 
             # compare the edges, a missing one taken at the rail
             rails = (0.0, transistors.supply)
@@ -448,8 +450,8 @@ def compare(pairs):
         raise MeasurementError("no held-out point lies inside a window, so the model was not compared")
     if not np.isfinite(margin):
         raise MeasurementError("the model shows no compliance edge at all, so it has no edge margin")
-    wrdata.note(f"compared the ratio error at {compared} held-out points inside the windows")
-    return agreement, edge_gap, margin, pin_gap * 1e3
+    wrdata.note(f"compared ratio error and current at {compared} held-out points inside the windows")
+    return agreement, current_gap, edge_gap, margin, pin_gap * 1e3
 
 
 def main(argv):
@@ -483,9 +485,10 @@ def main(argv):
         wrdata.note(f"model at {supply:g} V, {temp:g} C")
         pairs.append((sweep, run_model(folder, args.header, card, supply, temp), held_out))
 
-    agreement, edge_gap, margin, pin_gap = compare(pairs)
-    wrdata.report([("agree_pct", agreement), ("edge_diff_mv", edge_gap), ("edge_margin_mv", margin),
-                   ("iref_pin_diff_mv", pin_gap)])
+    agreement, current_gap, edge_gap, margin, pin_gap = compare(pairs)
+    wrdata.report([("agree_pct", agreement), ("current_diff_pct", max(current_gap.values()))]
+                  + [(f"current_diff_{output}_pct", gap) for output, gap in current_gap.items()]
+                  + [("edge_diff_mv", edge_gap), ("edge_margin_mv", margin), ("iref_pin_diff_mv", pin_gap)])
 
 
 if __name__ == "__main__":

@@ -160,3 +160,54 @@ def test_run_outside_signoff_fails(monkeypatch):
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert figures == {}
+
+
+def condition_table(folder, kind, supply, temp, scale=1.0, output_scale=None):
+    """One condition's sweep written from the planted parameters, with its currents scaled."""
+    name = model_fit.condition_name(kind, supply, temp)
+    volts = float(model_fit.reference_voltage(19.2e-6, temp, REFERENCE))
+    drop = np.arange(0, supply + 1e-9, model_fit.STEP)
+    reference = 19.2e-6 * scale
+    columns = {"v_iref": np.full(drop.size, volts), "i_iref": np.full(drop.size, reference)}
+    for output, share in model_fit.OUTPUTS:
+        knee, slope, curvature, width, power = model_fit.shape_values(SHAPE, temp)
+        ratio = (1 + planted_error(drop, supply, temp)) * model_fit.fall_off(
+            drop, planted_edge(volts, supply, temp), knee, slope, curvature, width, power)
+        columns[f"drop_{output}"] = drop
+        columns[f"i_{output}"] = share * reference * ratio * (output_scale or {}).get(output, 1.0)
+    write_table(folder / f"{name}_sweep.dat", columns)
+    current = np.arange(4e-6, 40.1e-6, 2e-6)
+    write_table(folder / f"{name}_reference.dat",
+                {"v_iref": model_fit.reference_voltage(current, temp, REFERENCE), "i_iref": current})
+    return model_fit.Sweep(folder, name, supply, temp)
+
+
+def held_out_pairs(folder, scale=1.0, planted=None):
+    """Transistor and model sweeps at every held-out condition, the model's changed only where planted."""
+    pairs = []
+    for supply, temp in model_fit.HELD_OUT_CONDITIONS:
+        transistors = condition_table(folder, "transistors", supply, temp)
+        output_scale = (planted or {}).get((supply, temp))
+        model = condition_table(folder, "model", supply, temp, scale, output_scale)
+        pairs.append((transistors, model, True))
+    return pairs
+
+
+def test_compare_current_gap_with_equal_ratios(tmp_path):
+    # The model's pin current is 0.1% high, so every output is 0.1% high while every ratio agrees.
+    agreement, current_gap, *_ = model_fit.compare(held_out_pairs(tmp_path, scale=1.001))
+    assert agreement == pytest.approx(0, abs=1e-5)
+    for output, _ in model_fit.OUTPUTS:
+        assert current_gap[output] == pytest.approx(0.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("worse, better", [("isnk5", "isrc20"), ("isrc20", "isnk5")])
+def test_compare_reads_every_held_out_condition(tmp_path, worse, better):
+    # Plant the errors at 3.15 V and 0 C only, the held-out point between the supply ends.
+    planted = {(3.15, 0.0): {worse: 1.0004, better: 0.9998}}
+    agreement, current_gap, *_ = model_fit.compare(held_out_pairs(tmp_path, planted=planted))
+    assert agreement == pytest.approx(0.04, rel=1e-4)
+    assert current_gap[worse] == pytest.approx(0.04, rel=1e-4)
+    assert current_gap[better] == pytest.approx(0.02, rel=1e-4)
+    others = [output for output, _ in model_fit.OUTPUTS if output not in (worse, better)]
+    assert max(current_gap[output] for output in others) == pytest.approx(0, abs=1e-5)
