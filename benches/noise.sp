@@ -1,0 +1,67 @@
+GUIDOR output noise and supply rejection at mid-window
+.include fixture.sp
+.include ../spice/guidor.sp
+.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15
+
+* KLU gives wrong noise, so use the sparse solver
+.options sparse
+
+Vdd vdd 0 dc {vdd} ac 1
+Ven en_drv 0 {vdd}
+Vsw sw 0 {vdd}
+Vswb swb 0 0
+Vsrc vb_src 0 {0.4 + 0.5*(vdd-1.8)}
+Vsnk vb_snk 0 {1.4 + 0.5*(vdd-1.8)}
+
+* read every pin current as a voltage of 1 V/A
+xdut vdd 0 en iref pin_isrc20 pin_isnk20 pin_isnk10 pin_isnk5 pin_isnk2p5 guidor
+Vn_isrc20 pin_isrc20 isrc20 0
+Vn_isnk20 isnk20 pin_isnk20 0
+Vn_isnk10 isnk10 pin_isnk10 0
+Vn_isnk5 isnk5 pin_isnk5 0
+Vn_isnk2p5 isnk2p5 pin_isnk2p5 0
+Hn_isrc20 n_isrc20 0 Vn_isrc20 1
+Hn_isnk20 n_isnk20 0 Vn_isnk20 1
+Hn_isnk10 n_isnk10 0 Vn_isnk10 1
+Hn_isnk5 n_isnk5 0 Vn_isnk5 1
+Hn_isnk2p5 n_isnk2p5 0 Vn_isnk2p5 1
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+
+.control
+set outputs = ( isrc20 isnk20 isnk10 isnk5 isnk2p5 )
+op
+set dc = $curplot
+foreach out $outputs
+  let dc_{$out} = abs(v(n_{$out}))
+end
+
+* Keep each output's share at its place in the list, 1 to 5, so that the worst can be taken.
+let noise_shares = vector(6)*0
+let rejection_shares = vector(6)*0
+
+* integrate each output's noise current from 1 Hz to 10 MHz, as a share of its current
+foreach k 1 2 3 4 5
+  set out = $outputs[$k]
+  noise v(n_{$out}) vdd dec 20 1 10meg 1
+  let share = onoise_total/{$dc}.dc_{$out}*100
+  let rms_na = onoise_total*1e9
+  echo "noise_{$out}_pct = $&share"
+  echo "noise_{$out}_na = $&rms_na"
+  let {$dc}.noise_shares[$k] = share
+end
+let noise_max_pct = vecmax({$dc}.noise_shares)
+echo "noise_max_pct = $&noise_max_pct"
+
+* take each output's current per volt of VDD at 1 kHz and 1 MHz, as a share of its current
+ac dec 10 100 10meg
+foreach k 1 2 3 4 5
+  set out = $outputs[$k]
+  let share = abs(v(n_{$out}))/{$dc}.dc_{$out}*100
+  meas ac rejection_1k_{$out}_pct_per_v find share at=1k
+  meas ac rejection_1m_{$out}_pct_per_v find share at=1meg
+  let {$dc}.rejection_shares[$k] = rejection_1k_{$out}_pct_per_v
+end
+let rejection_1k_max_pct_per_v = vecmax({$dc}.rejection_shares)
+echo "rejection_1k_max_pct_per_v = $&rejection_1k_max_pct_per_v"
+.endc
+.end
