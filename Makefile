@@ -4,19 +4,29 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/gd_*.sch))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-DRAWN := gd_up gd_div1
+DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/rules.py layout/picture.py,$(wildcard layout/*.py))
+JOBS ?= $(shell nproc)
+PYTHON_PACKAGES := build/python-packages.stamp
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 
-.PHONY: all netlists model model-map layout pictures schematic-pictures plots benches pytest signoff test crossings loop-injection clean
+.PHONY: all packages netlists model model-map layout pictures schematic-pictures plots benches pytest signoff test crossings loop-injection clean
 .DELETE_ON_ERROR:
 
-BENCHES := ratio match loops startup supply baseline step rails
+BENCHES := ratio match loops startup supply baseline step rails noise
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists layout model benches
+all: packages netlists layout model benches
+
+# install the Python packages that the scripts import, pinned
+packages: $(PYTHON_PACKAGES)
+$(PYTHON_PACKAGES): requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS) spice/gd_baseline.sp
 
@@ -37,9 +47,9 @@ build/model/guidor.osdi: model/guidor.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# draw each core cell with the kit's devices
+# draw each cell with the kit's devices
 layout: $(LAYOUTS)
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py $(LAYOUT_MODULES) $(PYTHON_PACKAGES)
 	python3 layout/$*.py $@
 
 # picture of each drawn cell
@@ -56,21 +66,18 @@ doc/schematics/%.png: xschem/%.sch
 	rsvg-convert -w 1200 -b white build/svg/$*.svg -o $@
 
 # the datasheet's curves from the last sign-off run of the whole circuit
-plots:
+plots: $(PYTHON_PACKAGES)
 	python3 scripts/plots.py build/signoff/guidor/spec --model-map runs/model_map.txt --out doc/plots
 
-# run every bench once at typical, printing its figures
-benches: netlists layout model
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/guidor.toml $$bench --corner tt || exit 1; \
-	done
+# run every bench once at typical on the machine's cores, each bench's figures on its own line
+benches: netlists layout model $(PYTHON_PACKAGES)
+	signoff sim signoff/guidor.toml $(BENCHES) --corner tt -j $(JOBS)
 
-pytest:
+pytest: $(PYTHON_PACKAGES)
 	python3 -m pytest -q tests
 
 # the whole sign-off on every configuration
-signoff: netlists layout model
+signoff: netlists layout model $(PYTHON_PACKAGES)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
