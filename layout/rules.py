@@ -527,6 +527,124 @@ def vss_drop(cell, supply, gate_name, unit_current, grid_um, expected_units):
     return drop
 
 
+def terminal_shapes(extraction, device, terminal):
+    """Shapes of one device terminal, merged into one region."""
+    net = device.net_for_terminal(terminal)
+    shapes = db.Region()
+    for reference in net.each_terminal():
+        if reference.device().id() == device.id() and reference.terminal_id() == terminal:
+            for region in extraction.l2n.shapes_of_terminal(reference, db.ICplxTrans()).values():
+                shapes += region
+    return shapes
+
+
+def labels_on_metal(cell):
+    names = set()
+    for name, _ in METALS:
+        for datatype in LABEL_DATATYPES:
+            index = cell.index(name, datatype)
+            if index is not None:
+                names |= {shape.text.string for shape in cell.cell.each_shape(index) if shape.is_text()}
+    return names
+
+
+def stacked_units(cell, extraction, supply, gate_name):
+    """Units as stacks of devices gated by the gate net, from the supply up to the first labelled net.
+
+    Every finger is its own device, so the fingers between the same two nets form one stage of a stack.
+    Returns the drain label and the gate shapes of every unit.
+    """
+    stages = {}
+    nets = {}
+    for device in extraction.circuit.each_device():
+        terminals = {definition.name: definition.id() for definition in device.device_class().terminal_definitions()}
+        gate = device.net_for_terminal(terminals["G"])
+        if gate is None or gate.name != gate_name:
+            continue
+        ends = [device.net_for_terminal(terminals[side]) for side in ("S", "D")]
+        if None in ends:
+            raise MeasurementError(f"device at {cell.where(device.trans.disp)} has an open source or drain")
+        for net in ends:
+            nets[net.cluster_id] = net
+        key = tuple(sorted(net.cluster_id for net in ends))
+        stages.setdefault(key, db.Region())
+        stages[key] += terminal_shapes(extraction, device, terminals["G"])
+    touching = {}
+    for key in stages:
+        for cluster in set(key):
+            touching.setdefault(cluster, []).append(key)
+
+    # climb each stack from its supply end
+    units = []
+    for start in [key for key in stages if any(nets[cluster].name == supply for cluster in key)]:
+        gates = stages[start].dup()
+        key = start
+        here = next(cluster for cluster in key if nets[cluster].name == supply)
+        for _ in range(len(stages)):
+            here = key[1] if key[0] == here else key[0]
+            if nets[here].name:
+                break
+            onward = [other for other in touching[here] if other != key]
+            if len(onward) != 1:
+                raise MeasurementError(f"the stack at {cell.where(gates.bbox().center())} goes on to {len(onward)} "
+                                       f"devices at an unlabelled node, one expected")
+            key = onward[0]
+            gates += stages[key]
+        else:
+            raise MeasurementError(f"the stack at {cell.where(gates.bbox().center())} closes on itself")
+        units.append((nets[here].name, gates))
+    return units
+
+
+def centroid_offset(cell, supply, gate_name, groups):
+    """Largest distance in x or in y between the centroid of the units whose drain is the gate net and that of
+    any other group.
+
+    A unit's group is the label that its stack reaches, and its position is the area centroid of its gates.
+    """
+    wrdata.note(f"centroid: extracting NMOS devices gated by {gate_name}")
+    extraction = Extraction(cell, devices=True)
+    if not extraction.nets_named(gate_name):
+        raise MeasurementError(f"no {gate_name} label on metal")
+    if groups is None:
+        groups = sorted(labels_on_metal(cell) - {supply})
+    if gate_name not in groups:
+        groups = [gate_name] + list(groups)
+
+    # place every unit in its group
+    positions = {group: [] for group in groups}
+    for name, gates in stacked_units(cell, extraction, supply, gate_name):
+        boxes = boxes_of(cell, gates, "gate")
+        areas = (boxes[:, 2] - boxes[:, 0]) * (boxes[:, 3] - boxes[:, 1])
+        centre = np.array([(boxes[:, 0] + boxes[:, 2]) @ areas, (boxes[:, 1] + boxes[:, 3]) @ areas]) / 2 / areas.sum()
+        if name not in positions:
+            raise MeasurementError(f"the unit at ({centre[0]:.3f}, {centre[1]:.3f}) reaches {name}, "
+                                   f"which is not one of the groups {' '.join(groups)}")
+        positions[name].append(centre)
+    if not positions[gate_name]:
+        raise MeasurementError(f"no unit has its drain on {gate_name}")
+    missing = [group for group in groups if not positions[group]]
+    if missing:
+        raise MeasurementError(f"no unit reaches {' '.join(missing)}")
+
+    # compare each group with the one on the gate net
+    centroids = {group: np.mean(points, axis=0) for group, points in positions.items()}
+    for group in groups:
+        x, y = centroids[group]
+        count = len(positions[group])
+        wrdata.note(f"centroid: {group} at ({x:.3f}, {y:.3f}), {count} unit" + "s" * (count != 1))
+    reference = centroids[gate_name]
+    worst, worst_group = 0.0, gate_name
+    for group in groups:
+        offset = float(np.max(np.abs(centroids[group] - reference)))
+        if group != gate_name and offset >= worst:
+            worst, worst_group = offset, group
+    wrdata.note(f"centroid: largest offset {worst:.4f} um, {worst_group} from {gate_name}")
+
+    # drop the rounding noise of the means, far below the database unit
+    return round(worst, 6)
+
+
 def check_ports(cell, netlist):
     """Fail unless the simulated netlist's subcircuit of this cell has the ports labelled in the layout."""
     path = pathlib.Path(netlist)
@@ -540,13 +658,7 @@ def check_ports(cell, netlist):
     if ports is None:
         raise MeasurementError(f"{path} has no subcircuit {cell.cell.name}")
 
-    # collect the port texts on metal
-    labels = set()
-    for name, _ in METALS:
-        for datatype in LABEL_DATATYPES:
-            index = cell.index(name, datatype)
-            if index is not None:
-                labels |= {shape.text.string for shape in cell.cell.each_shape(index) if shape.is_text()}
+    labels = labels_on_metal(cell)
     if labels != ports:
         raise MeasurementError(f"{cell.cell.name}: labels {' '.join(sorted(labels - ports)) or 'none'} are no ports "
                                f"of the netlist, and ports {' '.join(sorted(ports - labels)) or 'none'} have no label")
@@ -554,7 +666,7 @@ def check_ports(cell, netlist):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="LU.b, wide-line space and VSS drop of a drawn cell.")
+    parser = argparse.ArgumentParser(description="LU.b, wide-line space, VSS drop and centroid offset of a drawn cell.")
     parser.add_argument("gds", help="layout to measure")
     parser.add_argument("--cell", help="cell to measure (default: the single top cell)")
     parser.add_argument("--lub", action="store_true", help="measure LU.b")
@@ -565,9 +677,13 @@ def main(argv):
     parser.add_argument("--unit-current", type=float, default=2.5e-6, help="current of one unit in A")
     parser.add_argument("--grid", type=float, default=0.5, help="raster step of the VSS metal in um")
     parser.add_argument("--units", type=int, help="number of active units that must be found")
+    parser.add_argument("--centroid", action="store_true",
+                        help="measure the centroid offset of each group of units from the group on the gate net")
+    parser.add_argument("--groups", help="comma-separated drain labels of the groups (default: every label but the "
+                                         "supply)")
     parser.add_argument("--netlist", help="simulated netlist whose subcircuit of the cell must have the labelled ports")
     args = parser.parse_args(argv)
-    if not (args.lub or args.spacing or args.vss_drop):
+    if not (args.lub or args.spacing or args.vss_drop or args.centroid):
         args.lub = args.spacing = True
     if args.grid <= 0 or args.unit_current <= 0:
         raise MeasurementError("--grid and --unit-current must be positive")
@@ -583,6 +699,9 @@ def main(argv):
     if args.vss_drop:
         drop = vss_drop(cell, args.supply, args.gate, args.unit_current, args.grid, args.units)
         figures.append(("vss_drop_uv", drop * 1e6))
+    if args.centroid:
+        groups = [group for group in args.groups.split(",") if group] if args.groups else None
+        figures.append(("centroid_offset_um", centroid_offset(cell, args.supply, args.gate, groups)))
     wrdata.report(figures)
 
 

@@ -10,6 +10,7 @@ import pytest
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
+METAL1_SHEET = 0.110
 METAL2_SHEET = 0.088
 UNIT_CURRENT = 2.5e-6
 STRIP_WIDTH = 2.0
@@ -203,6 +204,15 @@ def test_vss_drop_counts_units(tmp_path):
     assert "3 active units found, 4 expected" in result.stderr
 
 
+def test_vss_drop_on_stacked_units(tmp_path):
+    # Only the bottom device of each two-device stack counts, and the pin is on TopMetal1 over a via stack.
+    result, figures = run(case_gds(tmp_path, "rules_vss_stack.txt"), "--vss-drop", "--units", 2)
+    assert result.returncode == 0, result.stderr
+    expected = METAL1_SHEET * 20.0 * UNIT_CURRENT * 1e6
+    assert expected == pytest.approx(5.5)
+    assert figures["vss_drop_uv"] == pytest.approx(expected, rel=0.02)
+
+
 # ports against the simulated netlist
 
 def port_case(tmp_path, ports):
@@ -239,3 +249,64 @@ def test_netlist_without_cell_fails(tmp_path):
     result, _ = run(gds, "--spacing", "--netlist", tmp_path / "absent.spice")
     assert result.returncode != 0
     assert "no netlist" in result.stderr
+
+
+# centroid offset
+
+def swap_labels(shapes, first, second):
+    names = {first: second, second: first}
+    return [[*fields[:2], names.get(fields[2], fields[2]), *fields[3:]] if fields[1] == "label" else fields
+            for fields in shapes]
+
+
+def test_centroid_known_offset(tmp_path):
+    # MDA lies 6 um left of and 5 um below the centroid of the two units on IREF.
+    result, figures = run(case_gds(tmp_path, "rules_centroid_x.txt"), "--centroid")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"centroid_offset_um": pytest.approx(6.0, abs=0.001)}
+    assert "IREF at (10.500, 7.750), 2 units" in result.stderr
+    assert "largest offset 6.0000 um, MDA from IREF" in result.stderr
+
+
+@pytest.mark.parametrize("name, expected", [("rules_centroid_x.txt", 6.0), ("rules_centroid_y.txt", 8.0)])
+@pytest.mark.parametrize("swapped, mirror", [(False, False), (True, True)])
+def test_centroid_picks_worst_group(tmp_path, name, expected, swapped, mirror):
+    # The worst offset is in x in one case and in y in the other, and the worst group is named either first or last.
+    shapes = read_case(name)
+    if swapped:
+        shapes = swap_labels(shapes, "MDA", "MDB")
+    path = write_gds(tmp_path / "centroid.gds", shapes, mirror=mirror, reverse=mirror)
+    result, figures = run(path, "--centroid")
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_um"] == pytest.approx(expected, abs=0.001)
+    assert f"{'MDB' if swapped else 'MDA'} from IREF" in result.stderr
+
+
+@pytest.mark.parametrize("groups, reason", [("IREF,MDA,MDB,MDC", "no unit reaches MDC"),
+                                            ("IREF,MDA", "reaches MDB, which is not one of the groups")])
+def test_centroid_group_mismatch_fails(tmp_path, groups, reason):
+    result, figures = run(case_gds(tmp_path, "rules_centroid_x.txt"), "--centroid", "--groups", groups)
+    assert result.returncode != 0
+    assert figures == {}
+    assert reason in result.stderr
+
+
+def test_centroid_without_diode_fails(tmp_path):
+    # Relabel the drains of the units on IREF, which leaves the gate labels at the left in place.
+    shapes = [[*fields[:2], "MDC", *fields[3:]] if fields[1:3] == ["label", "IREF"] and float(fields[3]) > 0
+              else fields for fields in read_case("rules_centroid_x.txt")]
+    result, figures = run(write_gds(tmp_path / "no_diode.gds", shapes), "--centroid")
+    assert result.returncode != 0
+    assert figures == {}
+    assert "no unit has its drain on IREF" in result.stderr
+
+
+def test_centroid_garbled_gds_fails(tmp_path):
+    path = case_gds(tmp_path, "rules_centroid_x.txt")
+    data = bytearray(path.read_bytes())
+    data[8:40] = bytes(range(200, 232))
+    path.write_bytes(bytes(data))
+    result, figures = run(path, "--centroid")
+    assert result.returncode != 0
+    assert figures == {}
+    assert "cannot read" in result.stderr

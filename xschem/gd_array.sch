@@ -330,8 +330,8 @@ ng=3
 m=1
 w=30u
 l=10u}
-C {devices/lab_wire.sym} 1800 245 0 1 {name=l12 sig_type=std_logic lab=MDUM[1:14]_1}
-C {devices/lab_wire.sym} 1800 365 0 1 {name=l13 sig_type=std_logic lab=MDUM[1:14]_2}
+C {devices/lab_wire.sym} 1800 245 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1800 365 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 170 0 0 {name=MEDGE[1:18]
 model=sg13_hv_nmos
 spiceprefix=X
