@@ -9,8 +9,6 @@ T {EN buffer} -100 -200 0 0 0.3 0.3 {}
 T {twice the NMOS width} 95 -120 0 0 0.2 0.2 {layer=4}
 T {minimum length,
 light load} 30 140 0 0 0.2 0.2 {layer=4}
-T {estimated
-wire load} 215 62 0 0 0.2 0.2 {layer=4}
 T {hold every series device off while disabled} 320 -200 0 0 0.3 0.3 {}
 T {long, so its leakage into
 the amplifier output
@@ -33,8 +31,6 @@ protection gates} 1610 140 0 0 0.2 0.2 {layer=4}
 T {twice the NMOS width} 2095 -120 0 0 0.2 0.2 {layer=4}
 T {drives the bias enable
 and GUP hold} 2030 140 0 0 0.2 0.2 {layer=4}
-T {estimated
-wire load} 2195 62 0 0 0.2 0.2 {layer=4}
 T {long, so its leakage into
 the amplifier output
 stays low at 125 C} 2440 -130 0 0 0.2 0.2 {layer=4}
