@@ -178,6 +178,122 @@ Via resistance in the VSS drop
   the cuts that each raster cell holds, with the cut resistances of the
   SG13G2 Process Specification (section 2.14).
 
+Matched array and drawn blocks
+------------------------------
+
+Units outside the array
+  Only MNR and MH1 shared gd_div1's common-centroid array. MNM, MNC, MH2 and
+  MH3 sat in their own cells and mirrored MNR through VSS returns and across
+  gradients that nothing bounded, and at slow, 2.7 V, about 1.15 ohm in
+  gd_ref's own return would have broken the 0.05% limit on ISRC20 (review
+  case D-1). Every unit on VGN now sits in gd_array, a 5 by 7 common
+  centroid with a dummy unit at each row end and a row of dummy devices
+  above and below, on one source mesh that joins VSS at one point. Each loop
+  cell keeps its amplifier, series and protection devices and Cc, and takes
+  its mirror drain as a port.
+
+The same circuit before and after
+  The flattened top level was compared before and after the move with
+  netgen and the kit's setup file. Both were netlisted with the Makefile's
+  xschem command, the old cells from the commit before the move, and the
+  old top level with its cells against the new top level with gd_array. The
+  dummy devices (``XMDUM*``, ``XMEDGE*``) and the estimated wire-load
+  capacitors were dropped from both, every subcell was flattened with
+  ``flatten class``, and ``lvs`` compared the two ``guidor`` circuits. It
+  gave "Circuits match uniquely" with 209 devices and 136 nets on each side.
+  This was run once, outside CI.
+
+Dummy units with open inner nodes
+  The first gd_array schematic left the two inner nodes of each dummy unit
+  as nets of their own, so LVS kept the 42 devices of the 14 dummy units,
+  and the first layout left their inner bars open to match. Every terminal
+  of a dummy is now on VSS in both, and LVS drops them as shorted dummies.
+
+VSS pin of the array
+  With the array's VSS label at the middle of its left edge the largest VSS
+  drop between two active units was 1.83 uV. At the middle of the bottom
+  edge, where the mesh's stripes meet the source bars most evenly, it is
+  0.65 uV.
+
+Centroid offset
+  Every group's centroid lies on MNR's (0 um in x and y), so a linear
+  threshold gradient gives no ratio error to first order. At the 2 um limit
+  of the centroid_offset row, a gradient of 1 mV/mm would put 2 uV between
+  a group's mean threshold and MNR's, about 0.0023% at the gm/I of 11.7 /V
+  at slow and -40 C.
+
+Gate area in the extraction
+  Magic's extraction with the kit's rules counts each gate's area as poly to
+  substrate capacitance as well, although the device model already holds
+  the gate capacitance. This puts about 2.4 pF more on IREF than the array
+  has (about 87 aF/um2 over the 31 units' gates). The extracted runs see VGN
+  slower than it is, which is on the safe side for start-up and settling.
+
+PMOS too far from a well tie in gd_ref
+  The first gd_ref failed LU.a in the kit's deck, because the amplifier's
+  PMOS pairs lay more than 20 um from an n-well tie. A well tie now sits in
+  the VBP group and another between the two PMOS pairs.
+
+Mirror drain beside VGN in gd_ref
+  Running MD to the left edge of gd_ref beside VGN added about 7.5 fF of
+  coupling between the two. MD's pin is on the top edge, which brought MD's
+  extracted capacitance from 33 fF to 18.8 fF.
+
+Compensation capacitor over the amplifier in gd_ref
+  gd_ref's Cc sits over the amplifier's PMOS and the series device's ring,
+  with its bottom plate on Metal5 at VSS shielding them, where gd_up and
+  the sunk loops place Cc beside the circuit. Beside it the cell would be
+  about 30 um wider (about 1000 um2).
+
+Wiring between the blocks
+  Only the blocks are drawn, so ``spice/guidor.sp`` loads the nets between
+  them with estimated capacitors (150 fF on VGN, 50 fF on each mirror drain,
+  100 fF on each shared bias, protection and enable line). The leaf
+  schematics carry no estimated loads, because every leaf is simulated from
+  its extracted layout.
+
+Block testbenches after the move
+  Each sunk loop cell and gd_ref is simulated alone, so its testbench
+  stands in for the array with bench devices: eight units as a diode on the
+  pin and a copy of the cell's count of units on its mirror drain
+  (``tb_units`` in the fixture, each of the three series devices drawn as
+  the units' fingers side by side). gd_div1's testbench holds the extracted
+  gd_array itself, with the other groups' drains at a bench voltage.
+
+Broken blocks
+  Each block configuration was shown, once and outside CI, to fail when its
+  block is broken. In a copy of the project each block was broken in its
+  layout script and its schematic alike (LVS still matched), and its row
+  was simulated on the extracted layout at tt, slow and fast.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Configuration
+       - Break
+       - Row when broken (tt, slow, fast)
+     * - gd_array
+       - MH3's drain not joined to MD3
+       - 100%, 100%, 100%
+     * - gd_ref
+       - the amplifier's tail gate on VDD
+       - 0.35%, 100%, 0.39%
+     * - gd_down
+       - the amplifier's tail gate on VDD
+       - 0.35%, 100%, 0.39%
+     * - gd_div1, gd_div2, gd_div3
+       - the amplifier's tail gate on VDD
+       - 0.35%, 0.29%, 0.39%
+     * - gd_start
+       - the hold switches driven from EN instead of ENB
+       - 14128 mV, 14228 mV, 13422 mV
+
+  With its loop dead at slow and 2.7 V a loop cell still reads 0.034% to
+  0.035%, because its mirror drain settles 61 mV below VGN and the stiff
+  units at -40 C turn that into little error. Each row fails at slow from
+  its 3.6 V end. The start-up cell's figure is large because the bench's
+  1 uA pulls drive the unheld gates far above VDD.
+
 Schematics
 ----------
 

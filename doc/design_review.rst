@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who saw only the
 requirements and the plan. A second review of the plan added cases R2-1 to
-R2-3, and a review of the first cut, which ran short transients of the whole
-circuit, added cases C-1 to C-5. The findings of the plan reviews were
+R2-3, a review of the first cut, which ran short transients of the whole
+circuit, added cases C-1 to C-5, and a review of the signed-off design with
+its core drawn added cases D-1 to D-4. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -62,18 +63,19 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - minor
      - Measured and stated, not removed, because any cure puts a leaky
        path on a precision node.
-     - step bench (ISNK20's switch opens for 5 us). The sign-off run of
-       2026-12-25 measured 24% to 35% on the other outputs and 2.5 us to
-       3.2 us to settle to 0.1%, which the README states. The datasheet is
-       pending.
+     - step bench (ISNK20's switch opens for 5 us). The release run of
+       2026-12-25 with every block extracted measured @@DR5@@ on the other
+       outputs, which the README and the datasheet's application note on
+       load switching state.
    * - DR-6
      - At -40 C, 10 uV of VSS drop between MNR and a unit costs 0.012%,
        and extraction (C only) never sees it.
      - minor
-     - Bound of 8 uV, computed from the drawn VSS wiring of gd_div1 and the
-       kit's sheet resistances.
-     - ``layout/rules.py --vss-drop`` on the drawn gd_div1, held by the
-       project row vss_drop in the gd_div1 configuration
+     - Bound of 8 uV, computed from the drawn VSS wiring and the kit's
+       sheet and via resistances.
+     - ``layout/rules.py --vss-drop`` on the drawn gd_array, every unit on
+       VGN at 2.5 uA, held by the project row vss_drop in the gd_array
+       configuration
    * - DR-7
      - The supply budget left out the folding branches of the folded
        cascodes: about 260 uA, not 170 uA.
@@ -163,3 +165,51 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - As C-2. Stated, with the cure as later work.
      - step bench (switch_excursion_pct, reclose_settle_us); figures in
        the README
+   * - D-1
+     - Only MNR and MH1 sat in the common-centroid array. MNM, MNC, MH2 and
+       MH3 mirrored MNR from other cells, through VSS returns and across
+       gradients that nothing bounded. At slow, 2.7 V, about 1.15 ohm in
+       gd_ref's own VSS return (some 100 um of a 10 um Metal1 line) breaks
+       the 0.05% limit on ISRC20.
+     - risks a row (in silicon)
+     - Every unit on VGN moved into one drawn array, gd_array: a 5 by 7
+       common centroid with MH3 at the centre and every group in
+       point-symmetric pairs, dummies along every edge, and one source mesh
+       that carries only the units' currents and joins VSS at one point.
+       Every other block is drawn too.
+     - gd_array configuration: rows vss_drop (largest drop between the
+       sources of two active units, every unit at 2.5 uA, at most 8 uV)
+       and centroid_offset (largest distance in x or y between MNR's
+       centroid and any other group's, at most 2 um); every whole-circuit
+       testbench of the guidor configuration on the extracted array and
+       cells
+   * - D-2
+     - The model-agreement row could not tell a good model from an empty
+       one, and the comparison took ratio error only at 2.7 V and 3.6 V,
+       so the held-out point at 3.15 V and 0 C added only to the edges.
+     - minor
+     - The model testbench compares ratio error at every held-out point,
+       and prints the largest difference in each output's current between
+       the model and the transistors on those points.
+     - model testbench, project row model_current (at most 0.1% of the
+       output's current, every corner); unit tests of the comparison with
+       an error planted at 3.15 V and 0 C only
+   * - D-3
+     - The ratio script accepted any table of three points or more without
+       checking that the sweep reached both window ends, and the loop
+       script took a glob, so a missing loop table lowered the count.
+     - minor
+     - The ratio script requires every point of the sweep and both bench
+       voltages across their whole window at the run's VDD. The loop script
+       names every table it expects (each loop at each position).
+     - unit tests: a sweep short of each window end, a missing point, a
+       missing loop table; each must fail
+   * - D-4
+     - No noise or supply-rejection figure existed, though the outputs
+       bias ADC and DAC inputs.
+     - minor (datasheet)
+     - A noise testbench prints each output's rms noise current from 1 Hz
+       to 10 MHz and its current change per volt of VDD at 1 kHz and
+       1 MHz. The datasheet states them with their cause.
+     - noise testbench at tt, slow and fast (project rows output_noise, at
+       most 0.1% rms, and supply_rejection, at most 0.01%/V at 1 kHz)

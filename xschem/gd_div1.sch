@@ -122,8 +122,6 @@ w=40u
 l=1u}
 C {devices/lab_pin.sym} -70 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 0 -70 0 1 {name=l2 sig_type=std_logic lab=SD}
-C {devices/lab_pin.sym} 70 170 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 70 290 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 0 100 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -210 0 1 {name=MPTO
 model=sg13_hv_pmos
@@ -228,7 +226,3 @@ spiceprefix=X
 m=1
 w=31.6e-6
 l=31.6e-6}
-C {devices/lab_pin.sym} -590 170 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -590 290 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 170 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -250 290 0 1 {name=l33 sig_type=std_logic lab=VSS}

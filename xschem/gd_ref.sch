@@ -237,8 +237,6 @@ spiceprefix=X}
 C {devices/iopin.sym} -80 -400 0 1 {name=p3 lab=VCOL sim_pinnumber=7}
 C {devices/lab_pin.sym} 130 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 130 -160 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 130 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 130 120 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -160 60 0 0 {name=p4 lab=VGN sim_pinnumber=3}
 C {devices/ipin.sym} -120 -300 0 0 {name=p5 lab=VPROT sim_pinnumber=9}
 C {devices/lab_pin.sym} -80 -160 0 0 {name=l5 sig_type=std_logic lab=GCOL}
@@ -441,13 +439,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1560 660 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {devices/opin.sym} 1720 1000 0 0 {name=p12 lab=VCN sim_pinnumber=12}
 C {devices/lab_pin.sym} 1940 1200 0 1 {name=l23 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2380 740 0 0 {name=l24 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2540 740 0 0 {name=l25 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 2380 1120 0 0 {name=l26 sig_type=std_logic lab=VGN}
-C {devices/lab_pin.sym} 2540 1120 0 0 {name=l27 sig_type=std_logic lab=MD}
-C {devices/lab_pin.sym} 2700 1120 0 0 {name=l28 sig_type=std_logic lab=VCOL}
-C {devices/lab_pin.sym} 2860 1120 0 0 {name=l29 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 3020 1120 0 0 {name=l30 sig_type=std_logic lab=VCN}
 C {devices/iopin.sym} 200 -80 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {devices/lab_wire.sym} 20 -230 0 1 {name=l32 sig_type=std_logic lab=SD}
 C {devices/lab_wire.sym} 740 -250 0 0 {name=l35 sig_type=std_logic lab=TAIL}
