@@ -61,10 +61,14 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(iref) v(isrc20) v(isnk20) v(isnk10) v(isnk5) v(isnk2p5) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
-* sweep every output from its own rail to the other
-dc Vdrop 0 {supply:g} {step:g}
+* Sweep every output from mid-window to its own rail and then to the other rail, because a sweep that
+* starts with every pin at its rail may find no operating point.
+dc Vdrop {start:g} 0 -{step:g}
 {columns}
-wrdata {name}_sweep.dat v_iref i_iref {vectors}
+wrdata {name}_sweep_low.dat v_iref i_iref {vectors}
+dc Vdrop {start:g} {supply:g} {step:g}
+{columns}
+wrdata {name}_sweep_high.dat v_iref i_iref {vectors}
 
 * sweep the reference with every output mid-window
 alter Vdrop dc = {middle:g}
@@ -332,9 +336,24 @@ def read_card(path):
 
 def deck(what, supply, temp, header, circuit, dut, top, name):
     start, stop, step = REFERENCE_SWEEP
+    middle = 0.5 * (WINDOW_LOW + supply - WINDOW_HEADROOM)
     return DECK.format(what=what, supply=supply, temp=temp, header=header, circuit=circuit, root=ROOT, dut=dut, top=top,
-                       step=STEP, columns=COLUMNS, name=name, vectors=VECTORS,
-                       middle=0.5 * (WINDOW_LOW + supply - WINDOW_HEADROOM), reference_sweep=f"{start:g} {stop:g} {step:g}")
+                       step=STEP, start=round(middle / STEP) * STEP, columns=COLUMNS, name=name, vectors=VECTORS,
+                       middle=middle, reference_sweep=f"{start:g} {stop:g} {step:g}")
+
+
+def join_sweeps(folder, name):
+    """Write the rail-to-rail table from the two sweeps that leave mid-window, lowest drop first."""
+    low = wrdata.read(folder / f"{name}_sweep_low.dat", min_rows=2)
+    high = wrdata.read(folder / f"{name}_sweep_high.dat", min_rows=2)
+    if low.names != high.names:
+        raise MeasurementError(f"{low.path} and {high.path} hold different columns")
+    if abs(low.scale[0] - high.scale[0]) > 1e-9 or np.any(np.diff(low.scale) >= 0) or np.any(np.diff(high.scale) <= 0):
+        raise MeasurementError(f"{low.path} must fall and {high.path} rise from one starting point")
+    values = np.vstack([low.values[::-1], high.values[1:]])
+    lines = [" ".join(f"{column:<16}" for column in low.names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in values]
+    (folder / f"{name}_sweep.dat").write_text("\n".join(lines) + "\n")
 
 
 def condition_name(kind, supply, temp):
@@ -345,12 +364,14 @@ def run_transistors(folder, header, netlist, supply, temp):
     name = condition_name("transistors", supply, temp)
     circuit = f".include {netlist}\n.include {ROOT}/spice/guidor.sp"
     wrdata.simulate(folder, name, deck("transistors", supply, temp, header, circuit, "xdut", "guidor", name))
+    join_sweeps(folder, name)
     return Sweep(folder, name, supply, temp)
 
 
 def run_model(folder, header, card, supply, temp):
     name = condition_name("model", supply, temp)
     wrdata.simulate(folder, name, deck("model", supply, temp, header, f".include {card}", "Ndut", "guidor_fit", name))
+    join_sweeps(folder, name)
     return Sweep(folder, name, supply, temp)
 
 

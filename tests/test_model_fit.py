@@ -211,3 +211,29 @@ def test_compare_reads_every_held_out_condition(tmp_path, worse, better):
     assert current_gap[better] == pytest.approx(0.02, rel=1e-4)
     others = [output for output, _ in model_fit.OUTPUTS if output not in (worse, better)]
     assert max(current_gap[output] for output in others) == pytest.approx(0, abs=1e-5)
+
+
+def test_join_sweeps_runs_rail_to_rail(tmp_path):
+    # The low sweep falls from 1.85 V to 0 V and the high one rises from 1.85 V to 2.7 V.
+    low = np.round(np.arange(1.85, -0.001, -0.05), 10)
+    high = np.round(np.arange(1.85, 2.701, 0.05), 10)
+    write_table(tmp_path / "cond_sweep_low.dat", {"v-sweep": low, "drop_isnk20": low, "i_isnk20": 1e-6 * low})
+    write_table(tmp_path / "cond_sweep_high.dat", {"v-sweep": high, "drop_isnk20": high, "i_isnk20": 1e-6 * high})
+    model_fit.join_sweeps(tmp_path, "cond")
+    table = model_fit.wrdata.read(tmp_path / "cond_sweep.dat")
+    drop = table.column("drop_isnk20")
+    assert len(drop) == len(low) + len(high) - 1
+    assert drop[0] == pytest.approx(0, abs=1e-12) and drop[-1] == pytest.approx(2.7)
+    assert np.all(np.diff(drop) > 0)
+    assert table.column("i_isnk20") == pytest.approx(1e-6 * drop)
+
+
+def test_join_sweeps_fails_on_other_start(tmp_path):
+    low = np.arange(1.8, -0.001, -0.05)
+    high = np.arange(1.85, 2.701, 0.05)
+    write_table(tmp_path / "cond_sweep_low.dat", {"v-sweep": low, "i_isnk20": low})
+    write_table(tmp_path / "cond_sweep_high.dat", {"v-sweep": high, "i_isnk20": high})
+    with pytest.raises(MeasurementError, match="one starting point"):
+        model_fit.join_sweeps(tmp_path, "cond")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        model_fit.join_sweeps(tmp_path, "absent")
