@@ -13,16 +13,29 @@ Vsnk vb_snk 0 {1.4 + 0.5*(vdd-1.8)}
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
 xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
 
-* hold the amplifier outputs at gate_rail*VDD and the mirror drains at drain_rail*VDD in the
-* initial operating point, then release them
+* Hold the amplifier outputs at gate_rail*VDD and the mirror drains at drain_rail*VDD through 1 S in
+* the initial operating point, and release them over the first 10 ns. An .ic on these nodes left ngspice
+* with no operating point at slow, and its transient fallback started the loops away from the rails.
+* 1 S, because a series device held on joins its mirror drain to the output pin, which the bench feeds
+* with about 1 mA through 1 kOhm: 10 mS let such a drain start 60 mV to 110 mV off its rail.
 .param gate_rail=0 drain_rail=0
-.ic v(xdut.gcol)={gate_rail*vdd} v(xdut.gup)={gate_rail*vdd} v(xdut.gdn)={gate_rail*vdd}
-+ v(xdut.g1)={gate_rail*vdd} v(xdut.g2)={gate_rail*vdd} v(xdut.g3)={gate_rail*vdd}
-+ v(xdut.mdc)={drain_rail*vdd} v(xdut.xup.md)={drain_rail*vdd} v(xdut.mdm)={drain_rail*vdd}
-+ v(xdut.md1)={drain_rail*vdd} v(xdut.md2)={drain_rail*vdd} v(xdut.md3)={drain_rail*vdd}
+Bhold_gcol xdut.gcol 0 I = 1*(V(xdut.gcol) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_gup xdut.gup 0 I = 1*(V(xdut.gup) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_gdn xdut.gdn 0 I = 1*(V(xdut.gdn) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_g1 xdut.g1 0 I = 1*(V(xdut.g1) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_g2 xdut.g2 0 I = 1*(V(xdut.g2) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_g3 xdut.g3 0 I = 1*(V(xdut.g3) - {gate_rail*vdd})*max(0, 1 - time/10n)
+Bhold_mdc xdut.mdc 0 I = 1*(V(xdut.mdc) - {drain_rail*vdd})*max(0, 1 - time/10n)
+Bhold_md_up xdut.xup.md 0 I = 1*(V(xdut.xup.md) - {drain_rail*vdd})*max(0, 1 - time/10n)
+Bhold_mdm xdut.mdm 0 I = 1*(V(xdut.mdm) - {drain_rail*vdd})*max(0, 1 - time/10n)
+Bhold_md1 xdut.md1 0 I = 1*(V(xdut.md1) - {drain_rail*vdd})*max(0, 1 - time/10n)
+Bhold_md2 xdut.md2 0 I = 1*(V(xdut.md2) - {drain_rail*vdd})*max(0, 1 - time/10n)
+Bhold_md3 xdut.md3 0 I = 1*(V(xdut.md3) - {drain_rail*vdd})*max(0, 1 - time/10n)
 
 .control
-save v(xdut.gdn) v(xdut.mdm) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
+save v(xdut.gcol) v(xdut.gup) v(xdut.gdn) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(xdut.mdc) v(xdut.xup.md) v(xdut.mdm) v(xdut.md1) v(xdut.md2) v(xdut.md3)
+save i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
 foreach gate 0 1
   foreach drain 0 1
@@ -45,6 +58,25 @@ foreach gate 0 1
     let drain_start = v(xdut.mdm)[0]
     echo "rails: GDN starts at $&gate_start V, MNM's drain at $&drain_start V, worst ratio error $&worst % after 40 us"
     echo "rail_err_pct = $&worst"
+
+    * print how far the held nodes started from their rails
+    let gate_rail_v = $gate*v(vdd)[0]
+    let drain_rail_v = $drain*v(vdd)[0]
+    let starts = vector(12)
+    let starts[0] = v(xdut.gcol)[0] - gate_rail_v
+    let starts[1] = v(xdut.gup)[0] - gate_rail_v
+    let starts[2] = v(xdut.gdn)[0] - gate_rail_v
+    let starts[3] = v(xdut.g1)[0] - gate_rail_v
+    let starts[4] = v(xdut.g2)[0] - gate_rail_v
+    let starts[5] = v(xdut.g3)[0] - gate_rail_v
+    let starts[6] = v(xdut.mdc)[0] - drain_rail_v
+    let starts[7] = v(xdut.xup.md)[0] - drain_rail_v
+    let starts[8] = v(xdut.mdm)[0] - drain_rail_v
+    let starts[9] = v(xdut.md1)[0] - drain_rail_v
+    let starts[10] = v(xdut.md2)[0] - drain_rail_v
+    let starts[11] = v(xdut.md3)[0] - drain_rail_v
+    let rail_start_mv = vecmax(abs(starts))*1000
+    echo "rail_start_mv = $&rail_start_mv"
   end
 end
 .endc
