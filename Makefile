@@ -47,10 +47,14 @@ build/model/guidor.osdi: model/guidor.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# draw each cell with the kit's devices
+# draw each cell with the kit's devices; the kit's PCell library writes and removes fixed files under
+# /tmp and in its own folder as it loads, so two drawings at once on the machine, from this tree or a
+# copy of it, collide: they take turns on one lock under /tmp
+PCELL_LOCK := /tmp/ihp-sg13g2-pcell.lock
 layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py $(LAYOUT_MODULES) $(PYTHON_PACKAGES)
-	python3 layout/$*.py $@
+	@mkdir -p build/gds
+	flock $(PCELL_LOCK) python3 layout/$*.py $@
 
 # picture of each drawn cell
 pictures: $(PICTURES)
