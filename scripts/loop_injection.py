@@ -34,7 +34,7 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 set wr_singlescale
 set wr_vecnames
 ac dec 40 100 1g
-let t = -v(xdut.{instance}.{node})/v(xdut.{instance}.inject)
+let t = -v(xdut.{instance}.fed_back)/v(xdut.{instance}.inject)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata {data} t_re t_im
@@ -69,8 +69,10 @@ def inject(text, cell, device, node):
     fields[2] = "inject"
     lines[found[0]] = " ".join(fields)
 
-    # the source in series, inside the loop
+    # the source in series, inside the loop, and a copy of the fed-back node under a name of the cell's
+    # own, because a node that is a port of the cell takes the name of the net outside it
     lines.insert(-1, f"Vinject inject {node} dc 0 ac 1")
+    lines.insert(-1, f"Eprobe fed_back 0 {node} 0 1")
     return "\n".join(lines)
 
 

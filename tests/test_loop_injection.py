@@ -37,7 +37,8 @@ def test_gate_moves_to_the_injected_node():
     # the matched device keeps its gate, and the continuation line is joined
     assert lines[2].split()[2] == "MD"
     assert "w=8u" in lines[3]
-    assert lines[-2] == "Vinject inject MD dc 0 ac 1"
+    assert lines[-3] == "Vinject inject MD dc 0 ac 1"
+    assert lines[-2] == "Eprobe fed_back 0 MD 0 1"
     assert lines[-1].startswith(".ends")
     assert not any("gd_other" in line for line in lines)
 
