@@ -107,6 +107,35 @@ Rail-start operating point with the drawn core
   which lists the same devices in another order, the case converged
   directly and signoff no longer prints its note.
 
+Rail-start hold with every leaf extracted
+  With every leaf extracted, the ``.ic`` cases at slow misbehaved again. In
+  a copy of the slow deck with the ``.ic`` lines, the case with the
+  amplifier outputs at VDD and the drains at VSS found its operating point
+  only through ngspice's transient operating point, and the case with both
+  at VDD started with GDN at 1.84 V and MNM's drain at 0.88 V, 1.8 V from
+  their rails. Nothing judged the start, so the recovery row was met on a
+  case that never started at a rail. The testbench now holds each node at
+  its rail with a B-source conductance that fades to zero over the first 10
+  ns, and prints the largest start distance from a rail as
+  ``rail_start_mv``, held by the project row rail_start (at most 50 mV). A
+  first hold of 10 mS started two cases 63 mV and 107 mV off at slow: with a
+  series device held on, its mirror drain is joined to the output pin, which
+  the bench feeds with about 1 mA through 1 kOhm. At 1 S the largest start
+  distance is 1.8 mV at fast (``signoff sim signoff/guidor.toml rails``,
+  2026-12-25). The case with both held at VDD at slow still finds its
+  operating point only through the transient operating point, which signoff
+  notes; the row shows that it starts within 1.2 mV of its rails all the
+  same.
+
+Two drawings at once
+  ``make -j`` on a fresh tree failed three of the eight layouts, and a
+  sign-off run failed one planted fault's build: the kit's PCell library
+  writes and removes fixed files under /tmp and in its own folder as each
+  script loads it, so two scripts loading it at once break each other. The
+  signoff fault builds run in parallel copies of the tree. Every layout
+  script now runs under one machine-wide lock (``flock`` on a file under
+  /tmp).
+
 Block testbenches
   The first ratio testbenches of the drawn cells simulated them with the
   schematic gd_start, gd_ref and the other drawn cell around them, and
@@ -141,6 +170,14 @@ slow with the bench voltages at mid-window, on the schematic netlists
 The testbench reads the phase margin 1.5 deg to 8 deg low, on the safe side,
 and the DC gain agrees. The injection needs the schematic's net and device
 names, so it was not run on the extracted gd_up.
+
+Probe on a port
+  After the units moved into gd_array, the mirror drain MD became a port of
+  gd_div3, and the injection deck's ``v(xdut.xdiv3.md)`` named no vector,
+  because a port takes the name of the net outside the cell; ngspice failed
+  and ``make loop-injection`` recorded the failure. The injected copy of the
+  cell now also holds a unity VCVS from MD to a node of its own,
+  ``fed_back``, which the deck reads. The run above is after the fix.
 
 Drawn core
 ----------
@@ -369,3 +406,13 @@ Sharp sunk knee
   The sunk knee is sharper than 1 mV at -40 C and about 20 mV wide at 125 C.
   The knee has a 1 mV floor, and the fitted edge sets the knee's onset in
   closed form, so that the edge does not depend on how well the knee fits.
+
+Sweep from the rail with every leaf extracted
+  With every leaf extracted, the model testbench's first operating point
+  (every output at its rail, the start of a rail-to-rail sweep) failed at tt,
+  3.6 V and -40 C: gmin and source stepping both gave up, and the sweep
+  never started. With the outputs at mid-window the operating point
+  converges directly. Each output is now swept twice, from mid-window down
+  to one rail and from mid-window up to the other, each sweep starting from
+  the converged mid-window point, and the script joins the two halves before
+  it fits.

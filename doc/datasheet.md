@@ -2,16 +2,17 @@
 
 GUIDOR copies one 20 uA reference current into one sourced 20 uA output and four sunk outputs of 20, 10, 5 and 2.5 uA, for the DAC and ADC bias inputs of a mixed-signal microcontroller on IHP SG13G2. Each copy keeps a systematic ratio error of at most 0.05% anywhere in its compliance window, from 2.7 V to 3.6 V and from -40 C to 125 C, without trim.
 
-Each mirror device in GUIDOR works at exactly the drain voltage of its diode-connected reference. A single-stage loop amplifier holds the mirror drain at the reference's VGS through a series output device (floating-drain equalization), so channel-length modulation cancels and the ratio no longer follows the output voltage, the supply or the polarity of the copy. Every sunk copy is a group of identical units on the gate of the reference diode MNR, so each ratio is a count of devices.
+Each mirror device in GUIDOR works at exactly the drain voltage of its diode-connected reference. A single-stage loop amplifier holds the mirror drain at the reference's VGS through a series output device (floating-drain equalization), so channel-length modulation cancels and the ratio no longer follows the output voltage, the supply or the polarity of the copy. Every sunk copy is a group of identical units on the gate of the reference diode MNR, so each ratio is a count of devices, and every unit sits in one matched common-centroid array.
 
 ## Features
 
-- Ratio error of every output at most 0.00051% over the window, the corners and both supply ends (transistors, with the core drawn and extracted)
+- Ratio error of every output at most 0.00051% over the window, the corners and both supply ends (transistors, every cell drawn and extracted)
 - Output current change across the window at most 0.00009%/V
-- Ratio error sigma of the 2.5 uA output 0.24% from mismatch, untrimmed
+- Ratio error sigma of the 2.5 uA output 0.21% from mismatch, untrimmed
 - Phase margin of every loop 78 deg or more with its load
-- Start-up within 2.5 us of VDD reaching 2.7 V, and within 4.9 us of a late reference arriving
-- 134 uA from VDD at 3.3 V and 27 C, 0.015 uA or less with EN low
+- Start-up within 4.9 us of VDD reaching 2.7 V, of EN returning high or of a late reference arriving
+- 134 uA from VDD at 3.3 V and 27 C, 0.013 uA or less with EN low
+- Output noise 0.094% rms or less from 1 Hz to 10 MHz
 - sg13_hv devices only, cap_cmim compensation, no trim and no clock
 
 ## Block diagram
@@ -20,22 +21,23 @@ Each mirror device in GUIDOR works at exactly the drain voltage of its diode-con
    VDD ─────────────┬───────────────────────────────────────────────┐
                     │ gd_up                                         │ gd_ref
               MPR ──┴── MPM          MD held at VCOL by A_up        │ bias VBN VBP VCN VCP
-           (diode) │     │                                          │ column copy MNC (8U)
+           (diode) │     │                                          │ column loop A_col
                    │    MPS ◄── A_up ──────────────────► ISRC20     │ sinks I(IREF) from MPR
-              VCOL ┴──────────────────────────────────────────── MNCS ─ MNC
+              VCOL ┴──────────────────────────────────────────── MNCS ─ MDC
                                                                     │
-   IREF ──► MNR (8U diode, gd_div1) ── VGN ──┬──────┬──────┬────────┘
-                                             │      │      │
-   gd_down  MNM (8U) ─ MNS ◄─ A_dn ─ MNP ──► ISNK20 │      │
-   gd_div1  MH1 (4U) ─ MS1 ◄─ A_1  ─ MP1 ──► ISNK10 │      │
-   gd_div2  MH2 (2U) ─ MS2 ◄─ A_2  ─ MP2 ──────────► ISNK5 │
-   gd_div3  MH3 (1U) ─ MS3 ◄─ A_3  ─ MP3 ─────────────────► ISNK2P5
-            mirror    series   amp    protection (gate at VDD when enabled)
+   gd_array  MNR (8U diode) on IREF = VGN, MNC (8U) on MDC ─────────┘
+             MNM (8U) on MDM, MH1 (4U) on MD1, MH2 (2U) on MD2, MH3 (1U) on MD3
+
+   gd_down  MDM ─ MNS ◄─ A_dn ─ MNP ──► ISNK20
+   gd_div1  MD1 ─ MS1 ◄─ A_1  ─ MP1 ──► ISNK10
+   gd_div2  MD2 ─ MS2 ◄─ A_2  ─ MP2 ──► ISNK5
+   gd_div3  MD3 ─ MS3 ◄─ A_3  ─ MP3 ──► ISNK2P5
+            mirror drain, series, amp, protection (gate at VDD when enabled)
 
    gd_start  EN buffer, holds every series device off while EN is low
 ```
 
-A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The protection device above each sunk series device keeps the series device under 1.7 V, which keeps its impact-ionization current, which no loop sees, out of the output. The schematics of the seven cells are in `doc/schematics/`.
+A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The 31 units sit in gd_array as a 5 by 7 common centroid with dummies along every edge, and each loop cell takes its mirror drain from the array. The protection device above each sunk series device keeps the series device under 1.7 V, which keeps its impact-ionization current, which no loop sees, out of the output. The schematics of the eight cells are in `doc/schematics/`.
 
 ## Pins
 
@@ -64,35 +66,39 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The protection dev
 
 ## Electrical characteristics
 
-Every figure in this section was made by `signoff run signoff/guidor.toml` on 2026-12-25, which gave SIGNOFF PASS. That run simulates the whole circuit as transistors in ngspice, with gd_up and gd_div1 from their drawn and extracted layouts (capacitance only) and every other cell from its schematic with estimated wire loads. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
+Every figure in this section was made by `signoff run --release signoff/guidor.toml` on 2026-12-25, which gave SIGNOFF PASS. That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Ratio error, ISRC20 | whole window | 0.000016 | 0.00013 | 0.00051 | % |
-| Ratio error, ISNK20 | whole window | 0.0000004 | 0.000031 | 0.00030 | % |
+| Ratio error, ISNK20 | whole window | 0.0000005 | 0.000031 | 0.00030 | % |
 | Ratio error, ISNK10 | whole window | 0.0000004 | 0.000031 | 0.00030 | % |
 | Ratio error, ISNK5 | whole window | 0.0000004 | 0.000031 | 0.00030 | % |
-| Ratio error, ISNK2P5 | whole window | 0.0000005 | 0.000031 | 0.00031 | % |
+| Ratio error, ISNK2P5 | whole window | 0.0000004 | 0.000031 | 0.00031 | % |
 | Output current change across the window | every output | | 0.0000007 | 0.000087 | %/V |
-| Ratio error sigma, ISRC20 | tt, mid-window, 30 mismatch samples | | 0.245 | | % |
-| Ratio error sigma, ISNK20 | tt, mid-window, 30 mismatch samples | | 0.104 | | % |
+| Ratio error sigma, ISRC20 | tt, mid-window, 30 mismatch samples | | 0.268 | | % |
+| Ratio error sigma, ISNK20 | tt, mid-window, 30 mismatch samples | | 0.110 | | % |
 | Ratio error sigma, ISNK10 | tt, mid-window, 30 mismatch samples | | 0.135 | | % |
-| Ratio error sigma, ISNK5 | tt, mid-window, 30 mismatch samples | | 0.144 | | % |
-| Ratio error sigma, ISNK2P5 | tt, mid-window, 30 mismatch samples | | 0.245 | | % |
+| Ratio error sigma, ISNK5 | tt, mid-window, 30 mismatch samples | | 0.145 | | % |
+| Ratio error sigma, ISNK2P5 | tt, mid-window, 30 mismatch samples | | 0.212 | | % |
 | IREF pin voltage | 20 uA source with 1 MOhm | 0.677 | 0.795 | 0.884 | V |
 | Current reaching the IREF pin | 20 uA source with 1 MOhm | 18.86 | 19.21 | 19.39 | uA |
-| Phase margin of each loop | window ends and middle | 77.8 | | 84.2 | deg |
-| Unity-gain frequency of each loop | | 1.09 | | 1.51 | MHz |
-| DC loop gain | | 67.6 | | 81.0 | dB |
-| Start-up after a 10 us VDD ramp, to 0.5% | from VDD reaching 2.7 V | | 1.8 | 2.5 | us |
-| Restart after EN returns high, to 0.5% | | 3.0 | 3.1 | 3.4 | us |
-| Settling after a 1 V output step, to 0.1% | | 0.069 | 0.077 | 0.098 | us |
+| Phase margin of each loop | window ends and middle | 77.8 | | 84.0 | deg |
+| Unity-gain frequency of each loop | | 1.09 | | 1.50 | MHz |
+| DC loop gain | | 67.6 | | 80.9 | dB |
+| Start-up during a 10 us VDD ramp, to 0.5% | time from the ramp's start | 6.2 | 6.5 | 8.6 | us |
+| Restart after EN returns high, to 0.5% | | 2.97 | 3.12 | 3.47 | us |
+| Settling after a 1 V output step, to 0.1% | | 0.040 | 0.078 | 0.102 | us |
 | Supply current | tt, 3.3 V, 27 C only | | 134 | | uA |
-| VDD current with EN low | | 0.0022 | 0.0030 | 0.015 | uA |
-| Output pin current with EN low | | | 0.0025 | 2.3 | nA |
-| Worst error of a plain cascode mirror of the same devices over GUIDOR's | same sweep, 2.7 V and 3.6 V | 17.5 | | 12878 | x |
+| VDD current with EN low | | 0.0020 | 0.0027 | 0.013 | uA |
+| Output pin current with EN low | | | 0.0012 | 2.3 | nA |
+| Output noise, ISNK2P5 (the worst), 1 Hz to 10 MHz | mid-window | 1.84 | 2.03 | 2.23 | nA rms |
+| Output noise as a share of the current, every output | mid-window | 0.025 | | 0.094 | % rms |
+| Supply rejection at 1 kHz, every output | mid-window | 0.0006 | | 0.0044 | %/V |
+| Supply rejection at 1 MHz, every output | mid-window | 0.66 | | 4.5 | %/V |
+| Worst error of a plain cascode mirror of the same devices over GUIDOR's | same sweep, 2.7 V and 3.6 V | 17.5 | | 12874 | x |
 
-The supply current was simulated at tt only, because the specification states it there. The mismatch samples use fixed seeds at tt, so each sigma is an estimate from 30 samples, which scatters by about 13%. The model bench in the same run gave a largest difference of 0.00016% in ratio error between the Verilog-A model and the transistors at tt, on points that the fit did not use, and compliance edges within 3.2 mV of the transistors' at every corner.
+The supply current was simulated at tt only, because the specification states it there. The mismatch samples use fixed seeds at tt, so each sigma is an estimate from 30 samples, which scatters by about 13%. The model bench in the same run gave a largest difference of 0.00016% in ratio error between the Verilog-A model and the transistors at tt, and of 0.0067% in any output's current at any corner, on points that the fit did not use, and compliance edges within 3.2 mV of the transistors' at every corner. VDD reaches 2.7 V at 7.5 us (fast), 8.2 us (tt) and 10.0 us (slow) into the ramp, so every output is within 0.5% before VDD reaches 2.7 V, and the start-up row reads 0 us.
 
 ## Typical performance curves
 
@@ -100,7 +106,7 @@ Each curve below was drawn by `make plots` (`scripts/plots.py`) from the folders
 
 ![Ratio error against bench voltage](plots/ratio_error.png)
 
-Ratio error of each output against its bench voltage at each corner, at 3.6 V (solid) and 2.7 V (dashed). Transistors, core extracted, ratio testbench.
+Ratio error of each output against its bench voltage at each corner, at 3.6 V (solid) and 2.7 V (dashed). Transistors, every cell extracted, ratio testbench.
 
 ![Output current past the window](plots/compliance.png)
 
@@ -108,19 +114,19 @@ Each output as a share of its nominal copy of I(IREF), with the pin taken from i
 
 ![Mismatch histogram](plots/mismatch_2p5.png)
 
-Ratio error of ISNK2P5 over 30 fixed-seed mismatch samples at tt, mid-window. Transistors, core extracted, match testbench.
+Ratio error of ISNK2P5 over 30 fixed-seed mismatch samples at tt, mid-window. Transistors, every cell extracted, match testbench.
 
 ![Loop gain](plots/loop_gain.png)
 
-Loop gain of each of the six loops at tt, mid-window. Transistors, core extracted, loops testbench (each loop broken for AC at its mirror drain).
+Loop gain of each of the six loops at tt, mid-window. Transistors, every cell extracted, loops testbench (each loop broken for AC at its mirror drain).
 
 ![Start-up](plots/startup.png)
 
-Every output against its DC value at tt after the VDD ramp and after EN returns high. Transistors, core extracted, startup testbench.
+Every output against its DC value at tt after the VDD ramp and after EN returns high. Transistors, every cell extracted, startup testbench.
 
 ![Step and reclosure](plots/step.png)
 
-Every output after a 1 V step of every bench voltage, and the other outputs while ISNK20's load switch opens for 5 us, at tt. Transistors, core extracted, step testbench.
+Every output after a 1 V step of every bench voltage, and the other outputs while ISNK20's load switch opens for 5 us, at tt. Transistors, every cell extracted, step testbench.
 
 ![Model map](plots/model_map.png)
 
@@ -130,11 +136,11 @@ Worst ratio error in the window against temperature, from the Verilog-A model fi
 
 **Enabled.** With EN high every loop runs and the outputs follow I(IREF). GUIDOR starts by itself after the VDD ramp and needs no kick, because no loop has a dead or latched state while the reference is present.
 
-**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.3 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.015 uA or less.
+**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.3 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.013 uA or less.
 
-**Start-up and restart.** After VDD reaches 2.7 V the outputs are within 0.5% of their final values in 2.5 us or less. After EN returns high they are within 0.5% in 3.4 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
+**Start-up and restart.** During a 10 us VDD ramp the outputs are within 0.5% of their final values 6.2 us to 8.6 us after the ramp starts, before VDD reaches 2.7 V. After EN returns high they are within 0.5% in 3.5 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
 
-**Reference late or interrupted.** If VDD comes up with EN high and no reference, and the reference arrives at 30 us, the outputs are within 0.5% 4.6 us later at tt (3.6 us to 4.8 us over the corners). After a 10 us interruption of the reference they are within 0.5% 3.4 us to 4.3 us after it returns.
+**Reference late or interrupted.** If VDD comes up with EN high and no reference, and the reference arrives at 30 us, the outputs are within 0.5% 4.5 us later at tt (4.1 us to 4.8 us over the corners). After a 10 us interruption of the reference they are within 0.5% 3.5 us to 4.4 us after it returns.
 
 ## Application notes
 
@@ -152,35 +158,62 @@ Worst ratio error in the window against temperature, from the Verilog-A model fi
 
 | Event | Other outputs, worst excursion (tt, slow, fast) | Settling to 0.1% after the event ends (tt, slow, fast) |
 |---|---|---|
-| ISNK20's switch opens for 5 us and recloses | 36%, 25%, 34% | 2.7 us, 2.5 us, 3.2 us |
-| ISNK10's pin pulled from mid-window to 0 V for 10 us and back | 10.1%, 9.8%, 9.7% | 2.4 us, 2.3 us, 2.7 us |
-| ISRC20's pin pulled to VDD for 10 us and back | 0.037%, 0.030%, 0.035% | inside 0.1% throughout |
+| ISNK20's switch opens for 5 us and recloses | 31%, 24%, 29% | 2.8 us, 2.6 us, 3.2 us |
+| ISNK10's pin pulled from mid-window to 0 V for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
+| ISRC20's pin pulled to VDD for 10 us and back | 0.046%, 0.037%, 0.043% | inside 0.1% throughout |
 
-A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 36% of disturbance for up to about 3.2 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
+These figures come from the step testbench in the same sign-off run. A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 31% of disturbance for up to about 3.2 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
 
-**Beyond compliance.** Each output keeps its ratio well past its window. The model testbench finds the point at which the error reaches 0.05% (the compliance edge) from the transistors at every corner, at 2.7 V and 3.6 V from -40 C to 125 C. A sunk output holds down to a pin voltage of 0.62 V to 0.84 V, and ISRC20 up to VDD-0.82 V to VDD-0.59 V, depending on the corner, supply and temperature, so the window end nearer each output's own rail has at least 0.56 V of margin. Past the edge the current falls towards zero as the pin reaches its own rail. Towards the other rail the error stays within 0.0005% up to the rail in the same sweeps.
+**Supply ripple.** Each output's current change per volt of VDD rises at 20 dB a decade, which marks a capacitive path, from 1 kHz to 1 MHz. The noise testbench of the same sign-off run gives, at mid-window:
+
+| Output | At 1 kHz (tt, slow, fast) | At 1 MHz (tt, slow, fast) |
+|---|---|---|
+| ISRC20 | 0.0018, 0.0019, 0.0028 %/V | 1.8, 1.9, 1.8 %/V |
+| ISNK20 | 0.0012, 0.0011, 0.0044 %/V | 1.3, 1.0, 4.5 %/V |
+| ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.66, 1.3, 4.2 %/V |
+
+ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gates, which sit at VDD while GUIDOR is enabled. The gate capacitance of each sunk output's protection NMOS couples supply ripple into its pin, and because every protection device is sized with its output current, the sunk outputs show nearly equal shares at fast. ISRC20 takes its share through the column's protection device, which loads the up mirror's diode node, and MPM copies that load into the output. ISRC20 is therefore 1.3 times ISNK20 at 1 MHz at tt, 1.8 times at slow and 0.4 times at fast. In scratch AC runs on the extracted circuit, holding the protection gates at a quiet level cut the sunk outputs' share at 1 MHz by 8 to 35 times and halved ISRC20's. Keep VDD ripple above 100 kHz low, or filter VDD, where a consumer needs its bias quiet at those frequencies.
+
+**Beyond compliance.** Each output keeps its ratio well past its window. The model testbench finds the point at which the error reaches 0.05% (the compliance edge) from the transistors at every corner, at 2.7 V and 3.6 V from -40 C to 125 C. A sunk output holds down to a pin voltage of 0.62 V to 0.84 V, and ISRC20 up to VDD-0.82 V to VDD-0.59 V, depending on the corner, supply and temperature, so the window end nearer each output's own rail has at least 0.56 V of margin. Past the edge the current falls towards zero as the pin reaches its own rail. Towards the other rail no edge is found up to the rail in the same sweeps.
 
 ## Layout
 
-gd_up and gd_div1, the up loop and the reference with the first divider stage, are drawn and extracted. The other cells are schematics.
+Every cell is drawn with the kit's PCells by one short script, and passes the kit's DRC and LVS. These figures are from `signoff run --release` on the eight block configurations on 2026-12-25, all SIGNOFF PASS.
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
+| gd_array | 86369 um2 | 0 errors | match |
 | gd_up | 8437 um2 | 0 errors | match |
-| gd_div1 | 43673 um2 | 0 errors | match |
+| gd_ref | 4514 um2 | 0 errors | match |
+| gd_down | 3091 um2 | 0 errors | match |
+| gd_div1 | 2889 um2 | 0 errors | match |
+| gd_div2 | 2848 um2 | 0 errors | match |
+| gd_div3 | 2848 um2 | 0 errors | match |
+| gd_start | 443 um2 | 0 errors | match |
 
-In gd_div1 the eight units of MNR and the four of MH1 form one common-centroid array with a dummy unit at each end of every row, and the VSS return is a TopMetal1 mesh with a via stack at every unit. The VSS drop between units, computed from the drawn metal and the SG13G2 Process Specification's sheet and via resistances, is 0.24 uV at 2.5 uA a unit. In gd_up MPR and MPM are four units each in ABBA over BAAB, and MPS sits in its own n-well tied to its source. These figures are from `signoff run` on signoff/gd_up.toml and signoff/gd_div1.toml on 2026-12-25, both SIGNOFF PASS.
+In gd_array the 31 units form a 5 by 7 common centroid, with MH3 at the centre and every group in point-symmetric pairs, so every group's centroid lies on MNR's. A dummy unit stands at each end of every row and a row of dummy devices above and below the array. The VSS return is a TopMetal1 mesh with a via stack at every unit, and it joins VSS at one point. The largest VSS drop between two active units, computed from the drawn metal and the SG13G2 Process Specification's sheet and via resistances, is 0.65 uV at 2.5 uA a unit. In gd_up MPR and MPM are four units each in ABBA over BAAB, and MPS sits in its own n-well tied to its source. In every loop cell the amplifier's matched pairs sit side by side in the same orientation.
+
+![gd_array layout](gd_array_layout.png)
+
+![gd_up layout](gd_up_layout.png)
+
+![gd_ref layout](gd_ref_layout.png)
+
+![gd_down layout](gd_down_layout.png)
 
 ![gd_div1 layout](gd_div1_layout.png)
 
-![gd_up layout](gd_up_layout.png)
+![gd_div2 layout](gd_div2_layout.png)
+
+![gd_div3 layout](gd_div3_layout.png)
+
+![gd_start layout](gd_start_layout.png)
 
 ## What was not run
 
 - The supply current was simulated at tt only.
-- gd_ref, gd_start, gd_down, gd_div2 and gd_div3 are not drawn. They are simulated from their schematics with estimated wire loads.
-- The extraction is capacitance only. The resistance of the VSS return of gd_div1 is the estimate above, and no other wire resistance was simulated.
-- No noise analysis was run.
-- No antenna check was run, because the sign-off command does not run antenna rules on these cells.
-- Mismatch was simulated at tt only, with 30 fixed-seed samples. No mismatch was simulated in the block configurations of gd_up and gd_div1.
+- The wiring between the cells is not drawn. It is simulated as estimated capacitors on the nets between the cells.
+- The extraction is capacitance only. The resistance of the array's VSS return is the estimate above, and no other wire resistance was simulated.
+- No antenna check runs in CI, because the sign-off command does not run antenna rules. The kit's antenna deck was run once, outside CI, on gd_array, gd_ref, gd_start, gd_down and gd_div3 while they were drawn, and found no violation. It was not run on gd_up, gd_div1 and gd_div2.
+- Mismatch was simulated at tt only, with 30 fixed-seed samples. No mismatch was simulated in the block configurations.
 - The full map of ratio error against supply and temperature comes from the Verilog-A model, not from transistors. On transistors the corners above and six crossing corners (`runs/crossings.txt`) were run.
