@@ -331,6 +331,112 @@ Broken blocks
   its 3.6 V end. The start-up cell's figure is large because the bench's
   1 uA pulls drive the unheld gates far above VDD.
 
+Isolation between outputs: first study
+--------------------------------------
+
+This section records a study outside the product; no cell, bench or row of
+the product has changed for it yet. Each run is a scratch copy of the tt
+step testbench of the release run of 2026-12-25 (every other cell
+extracted), with the four sunk loop cells as schematic netlists plus the
+devices under study, and only two events: ISNK20's switch open from 2 us to
+7 us, and ISNK10's bench voltage at 0 V from 2 us to 12 us (a starved pin).
+The clamp level VCL is an ideal source at V(IREF) plus an offset. The
+figures are the other outputs' worst excursion and their settling to 0.1%,
+from the project's excursion and settling scripts. Neither slow nor fast was
+run.
+
+Each sunk loop got: a clamp, an NMOS follower with its gate on VCL and its
+drain on a PMOS current limit from VBP, into the node between the series and
+protection devices (SD), so that a loop whose pin takes no current still
+draws its copy through its own series device and holds its mirror drain at
+VGN with the amplifier in control; a detector, an NMOS with its gate on the
+pin against a PMOS load from VBP (about 2.5 uA), with a little hysteresis;
+and a protection-gate branch of its own, which the detector pulls low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Switch open and reclosed
+     - ISNK10 starved
+   * - Base
+     - none (schematic loop cells)
+     - 31.8%, 2.77 us
+     - 26.2%, 2.42 us
+   * - 1
+     - protection-gate branch fed from the shared VPROT; VCL at VGN + 0.9 V;
+       limit 2.4 times the copy
+     - 66.8%, 1.81 us
+     - 69.2%, 1.18 us
+   * - 2
+     - VCL at VGN + 1.2 V
+     - 47.7%, 0.19 us
+     - 65.8%, 0.04 us
+   * - 3
+     - branch as NOR(detector, ENB) from VDD; detector NMOS 2 um by 8 um
+     - 5.7%, 0.17 us
+     - 10.5%, 0.03 us
+   * - 4
+     - limit 1.2 times the copy; limit and detector load at L = 1 um
+     - 2.45%, 0.14 us
+     - 16.6%, 0.03 us
+   * - 5
+     - limit and detector on a PMOS bias line of their own
+     - 4.7%, 0.13 us
+     - 18.3%, 0.03 us
+   * - 6
+     - as 4, with 2 pF on VCN and on VCP
+     - 2.45%, 0.14 us
+     - 16.8%, 0.03 us
+   * - 7
+     - as 4, detector at four times the current
+     - 5.0%, 0.12 us
+     - 19.8%, 0.10 us
+
+What each run showed:
+
+Clamp too low (run 1)
+  At VGN + 0.9 V the follower held SD at 0.72 V, below VGN, so the loop
+  wound up with the mirror drain at 0.72 V, and on reclosure the drain
+  jumped to 1.5 V through the fully-on series device. At VGN + 1.2 V the
+  mirror drain stayed within 15 mV of VGN through the whole open switch, and
+  the amplifier never wound up.
+
+Shared protection-gate node (runs 1 and 2)
+  Each loop's branch recharged its protection gate from the shared VPROT,
+  which dipped to 3.12 V and moved every other pin by up to 66%. Fed from
+  VDD through its own NOR with ENB, no branch touches another (run 3).
+
+Channel of the current limit (run 3 to 4)
+  A limit device at L = 4 um sits at VDS near zero while the clamp is off,
+  and its channel couples the swing of its drain into VBP. At L = 1 um, with
+  the limit at 1.2 times the copy, the switch case came to 2.45%.
+
+Starved pin (runs 3 to 7)
+  The bench pulls the pin from 2.1 V to 0 V in about 20 ns. The detector
+  trips about 10 ns after the pin crosses its threshold (1.06 V at tt), and
+  until the protection device opens, the pin path pulls ISNK10's mirror
+  drain down to 0.14 V, and VGN dips by 2.3 mV. The other sunk pins then
+  glitch by about the same current, about 0.4 uA, which is 17% of ISNK2P5,
+  so the glitch looks like charge moving on the loops' own nodes as their
+  mirror drains follow VGN (ISNK2P5's drain moved 8 mV), not like a share
+  of each copy. ISRC20 moved by 1.5 uA while VCOL dipped by 8 mV. A
+  separate bias line (run 5) and bypass on VCN and VCP (run 6) did not
+  change it; a detector four times faster (run 7) held the drain at 0.30 V
+  but its larger devices coupled more into the other pins.
+
+Detector threshold
+  A 2 um by 8 um NMOS at 2.5 uA trips at 0.99 V to 1.13 V over the three
+  device corners and -40 C to 125 C (a DC sweep of the device alone), below
+  the 1.3 V that the ratio sweeps reach and about 0.25 V above VGN at every
+  corner.
+
+Next: the starved case needs the mirror drain held before the pin path has
+pulled it down, for example a detector on SD, which falls first, for the
+catch, with the pin side kept for the release; the clamp's leakage at the
+window's low end at fast and 125 C is still to be measured.
+
 Schematics
 ----------
 

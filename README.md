@@ -122,7 +122,7 @@ The step testbench opens one sunk output's load switch for 5 us, starves one sun
 | ISNK10's bench voltage pulled from mid-window to 0 V for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
 | ISRC20's bench voltage pulled to VDD for 10 us and back | 0.046%, 0.037%, 0.043% | inside 0.1% throughout |
 
-The figures are `switch_excursion_pct`, `reclose_settle_us`, `starve_excursion_pct`, `starve_settle_us`, `source_overload_excursion_pct` and `source_overload_settle_us` of the step testbench in the same sign-off run. Both sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
+The figures are `switch_excursion_pct`, `reclose_settle_us`, `starve_excursion_pct`, `starve_settle_us`, `source_overload_excursion_pct` and `source_overload_settle_us` of the step testbench in the same sign-off run. Both sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench, which is not in the product yet. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
 
 ### Operating modes
 
