@@ -432,10 +432,20 @@ Detector threshold
   the 1.3 V that the ratio sweeps reach and about 0.25 V above VGN at every
   corner.
 
-Next: the starved case needs the mirror drain held before the pin path has
-pulled it down, for example a detector on SD, which falls first, for the
-catch, with the pin side kept for the release; the clamp's leakage at the
-window's low end at fast and 125 C is still to be measured.
+Clamp leakage at the window's low end
+  In a DC run of the follower alone at ff and 125 C, with its gate at
+  VGN + 1.2 V (1.877 V) and its source at 1.33 V, where SD sits when
+  ISNK20's pin is at the window's low end, the 10 um follower of ISNK20
+  passes 5.3 nA (0.027% of its copy) and the 1.25 um follower of ISNK2P5
+  0.95 nA (0.038%), against 0.005%. At 1.5 V on SD it passes 36 pA. A
+  clamp level that holds the mirror drain sits too close to SD's lowest
+  normal level for a follower that is always armed.
+
+Next: the clamp needs its gate pulled down while the pin side is healthy
+and raised only when the detector fires, which trades its instant action
+for the detector's delay; and the starved case needs the mirror drain held
+before the pin path has pulled it down. Both want a detector of a few
+nanoseconds, or a bench edge that a consumer can be held to.
 
 Schematics
 ----------
