@@ -12,23 +12,6 @@ SEGMENT_GAP = 0.5
 RISER_GAP = 0.5
 
 
-class Mos:
-    """One kit MOS with its Activ lower left corner at (x, y)."""
-
-    def __init__(self, channel, kind, width, length, fingers, x, y):
-        layout = channel.top.layout()
-        cell = kit.device(layout, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
-        kit.place(channel.top, cell, x, y)
-        pitch = length + 0.38
-        self.x, self.y = x, y
-        self.top = y + width / fingers
-        self.right = x + fingers * length + (fingers - 1) * 0.38 + 0.68
-        self.strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
-        self.gate_left = x + 0.34
-        self.gate_right = x + 0.34 + (fingers - 1) * pitch + length
-        self.centre = (self.gate_left + self.gate_right) / 2
-
-
 class Channel:
     def __init__(self, top, tracks):
         self.top = top
@@ -37,7 +20,7 @@ class Channel:
         self.risers = []
 
     def mos(self, kind, width, length, fingers, x, y):
-        return Mos(self, kind, width, length, fingers, x, y)
+        return kit.Mos(self.top, kind, width, length, fingers, x, y)
 
     def pad(self, lower, upper, x, y):
         kit.via_stack(self.top, lower, upper, x - HALF, y - HALF, x + HALF, y + HALF)
@@ -46,13 +29,7 @@ class Channel:
         self.segments.setdefault((net, track), []).append(x)
 
     def strap(self, left, right, edge, side):
-        """Strap poly fingers beyond an Activ edge (side 1 above, -1 below) and contact the strap along its length."""
-        y = edge + side * 0.43
-        near, far = edge + side * 0.15, edge + side * 0.68
-        box(self.top, "GatPoly", left, min(near, far), right, max(near, far))
-        kit.cuts(self.top, "Cont", left, y - 0.25, right, y + 0.25)
-        box(self.top, "Metal1", left + 0.02, y - 0.13, right - 0.02, y + 0.13)
-        return y
+        return kit.strap(self.top, left, right, edge, side)
 
     def gate(self, device, side, net, track):
         """Strap a device's fingers and drop a Metal1 stub from the strap to a track."""

@@ -43,16 +43,8 @@ VDD_STACK = (86.84, 5.0)
 segments = {}
 
 
-class Mos:
-    def __init__(self, kind, width, length, fingers, x, y):
-        kit.place(top, kit.device(layout, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers), x, y)
-        pitch = length + 0.38
-        self.x, self.y = x, y
-        self.top = y + width / fingers
-        self.strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
-        self.gate_left = x + 0.34
-        self.gate_right = x + 0.34 + (fingers - 1) * pitch + length
-        self.centre = (self.gate_left + self.gate_right) / 2
+def Mos(kind, width, length, fingers, x, y):
+    return kit.Mos(top, kind, width, length, fingers, x, y)
 
 
 def pad(lower, upper, x, y):
@@ -64,13 +56,7 @@ def join(net, track, x):
 
 
 def strap(left, right, edge, side):
-    """Strap poly fingers beyond an Activ edge (side 1 above, -1 below) and contact the strap along its length."""
-    y = edge + side * 0.43
-    near, far = edge + side * 0.15, edge + side * 0.68
-    box(top, "GatPoly", left, min(near, far), right, max(near, far))
-    kit.cuts(top, "Cont", left, y - 0.25, right, y + 0.25)
-    box(top, "Metal1", left + 0.02, y - 0.13, right - 0.02, y + 0.13)
-    return y
+    return kit.strap(top, left, right, edge, side)
 
 
 def gate(device, side, net, track):

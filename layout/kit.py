@@ -104,3 +104,28 @@ def via_stack(top, lower, upper, left, bottom, right, top_edge):
         box(top, METAL_STACK[level], left, bottom, right, top_edge)
     for level in range(first, last):
         cuts(top, CUT_STACK[level], left, bottom, right, top_edge)
+
+
+class Mos:
+    """One kit MOS with its Activ lower left corner at (x, y), and where its fingers lie."""
+
+    def __init__(self, top, kind, width, length, fingers, x, y):
+        place(top, device(top.layout(), kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers), x, y)
+        pitch = length + 0.38
+        self.x, self.y = x, y
+        self.top = y + width / fingers
+        self.right = x + 0.3 + fingers * pitch
+        self.strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
+        self.gate_left = x + 0.34
+        self.gate_right = x + 0.34 + (fingers - 1) * pitch + length
+        self.centre = (self.gate_left + self.gate_right) / 2
+
+
+def strap(top, left, right, edge, side):
+    """Strap poly fingers beyond an Activ edge (side 1 above, -1 below) and contact the strap along its length."""
+    y = edge + side * 0.43
+    near, far = edge + side * 0.15, edge + side * 0.68
+    box(top, "GatPoly", left, min(near, far), right, max(near, far))
+    cuts(top, "Cont", left, y - 0.25, right, y + 0.25)
+    box(top, "Metal1", left + 0.02, y - 0.13, right - 0.02, y + 0.13)
+    return y

@@ -43,20 +43,6 @@ MD_PIN_X = 35.0
 G_X = RING_LEFT + 0.39
 
 
-class Mos:
-    def __init__(self, cell, kind, width, length, fingers, x, y):
-        layout = cell.top.layout()
-        kit.place(cell.top, kit.device(layout, kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers), x, y)
-        pitch = length + 0.38
-        self.x, self.y = x, y
-        self.top = y + width / fingers
-        self.right = x + 0.3 + fingers * pitch
-        self.strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
-        self.gate_left = x + 0.34
-        self.gate_right = x + 0.34 + (fingers - 1) * pitch + length
-        self.centre = (self.gate_left + self.gate_right) / 2
-
-
 class SinkLoop:
     def __init__(self, name, output):
         self.name, self.output = name, output
@@ -76,12 +62,7 @@ class SinkLoop:
     def strap(self, device, side):
         """Strap the fingers beyond one Activ edge (side 1 above, -1 below) and contact the strap along its length."""
         edge = device.top if side > 0 else device.y
-        y = edge + side * 0.43
-        near, far = edge + side * 0.15, edge + side * 0.68
-        self.box("GatPoly", device.gate_left, min(near, far), device.gate_right, max(near, far))
-        kit.cuts(self.top, "Cont", device.gate_left, y - 0.25, device.gate_right, y + 0.25)
-        self.box("Metal1", device.gate_left + 0.02, y - 0.13, device.gate_right - 0.02, y + 0.13)
-        return y
+        return kit.strap(self.top, device.gate_left, device.gate_right, edge, side)
 
     def gate(self, device, side, net, track):
         """Strap a device and drop a Metal1 stub from the strap centre to a track."""
@@ -129,12 +110,12 @@ class SinkLoop:
         print(f"{self.name}: amplifier")
 
         # place the lower row, sink pair, cascode pair and input pair in their own well
-        msko = Mos(self, "nmosHV", 8, 4, 1, 1.8, NMOS_Y)
-        mskd = Mos(self, "nmosHV", 8, 4, 1, 7.3, NMOS_Y)
-        mnco = Mos(self, "nmosHV", 10, 2, 1, 13.0, NMOS_Y)
-        mncd = Mos(self, "nmosHV", 10, 2, 1, 16.5, NMOS_Y)
-        minr = Mos(self, "pmosHV", 10, 4, 1, 23.6, NMOS_Y)
-        minf = Mos(self, "pmosHV", 10, 4, 1, 29.1, NMOS_Y)
+        msko = kit.Mos(self.top, "nmosHV", 8, 4, 1, 1.8, NMOS_Y)
+        mskd = kit.Mos(self.top, "nmosHV", 8, 4, 1, 7.3, NMOS_Y)
+        mnco = kit.Mos(self.top, "nmosHV", 10, 2, 1, 13.0, NMOS_Y)
+        mncd = kit.Mos(self.top, "nmosHV", 10, 2, 1, 16.5, NMOS_Y)
+        minr = kit.Mos(self.top, "pmosHV", 10, 4, 1, 23.6, NMOS_Y)
+        minf = kit.Mos(self.top, "pmosHV", 10, 4, 1, 29.1, NMOS_Y)
 
         self.terminals(msko, msko.top, ("VSS", "B2"), ("ON", "B1"))
         self.terminals(mskd, mskd.top, ("VSS", "B2"), ("OND", "B2"))
@@ -162,11 +143,11 @@ class SinkLoop:
         self.box("NWell", ties[0] - 0.62, NMOS_Y - 1.2, ties[1] + 1.62, NMOS_Y + 10.62)
 
         # place the upper row, mirror pair, cascode pair and tail
-        mpto = Mos(self, "pmosHV", 20, 2, 2, 3.3, PMOS_Y)
-        mptd = Mos(self, "pmosHV", 20, 2, 2, 9.16, PMOS_Y)
-        mpco = Mos(self, "pmosHV", 20, 2, 2, 15.22, PMOS_Y)
-        mpcd = Mos(self, "pmosHV", 20, 2, 2, 21.08, PMOS_Y)
-        mtail = Mos(self, "pmosHV", 16, 4, 2, 27.14, PMOS_Y)
+        mpto = kit.Mos(self.top, "pmosHV", 20, 2, 2, 3.3, PMOS_Y)
+        mptd = kit.Mos(self.top, "pmosHV", 20, 2, 2, 9.16, PMOS_Y)
+        mpco = kit.Mos(self.top, "pmosHV", 20, 2, 2, 15.22, PMOS_Y)
+        mpcd = kit.Mos(self.top, "pmosHV", 20, 2, 2, 21.08, PMOS_Y)
+        mtail = kit.Mos(self.top, "pmosHV", 16, 4, 2, 27.14, PMOS_Y)
 
         self.terminals(mpto, PMOS_Y, ("VDD", "T3"), ("OP", "T2"))
         self.terminals(mptd, PMOS_Y, ("VDD", "T3"), ("OPD", "T1"))
@@ -215,7 +196,7 @@ class SinkLoop:
         x = inner_left + RING_INSET_LEFT
 
         # place the series device with MD on its even strips below and SD on its odd strips above
-        mns = Mos(self, "nmosHV", series_width, 1, series_fingers, x, SERIES_Y)
+        mns = kit.Mos(self.top, "nmosHV", series_width, 1, series_fingers, x, SERIES_Y)
         mns_gate = self.end_contact(mns)
         for centre in mns.strips[0::2]:
             self.box("Metal1", centre - 0.08, MD_BUS[0], centre + 0.08, mns.y)
@@ -224,7 +205,7 @@ class SinkLoop:
         self.box("Metal1", inner_left + 0.3, MD_BUS[0], mns.strips[-1 - series_fingers % 2] + 0.25, MD_BUS[1])
 
         # place the protection device above, SD on its left strip and the pin on its right
-        mnp = Mos(self, "nmosHV", protection_width, 4, 1, x, mns.top + 2.0)
+        mnp = kit.Mos(self.top, "nmosHV", protection_width, 4, 1, x, mns.top + 2.0)
         mnp_gate = self.end_contact(mnp)
         source, drain = mnp.strips
         self.box("Metal1", source - 0.08, mns.top + 1.0, source + 0.08, mnp.y)
