@@ -291,14 +291,19 @@ class Extraction:
         return self.l2n.shapes_of_net(net, self.layers[layer], True)
 
 
-def active_units(cell, extraction, supply, gate_name, metal_supply):
-    """Source contacts of the bottom device of every unit, grouped by the unit's inner node."""
-    units = {}
+def gated_devices(extraction, gate_name):
+    """Every extracted device whose gate is on the named net, with its terminal ids by name."""
     for device in extraction.circuit.each_device():
         terminals = {definition.name: definition.id() for definition in device.device_class().terminal_definitions()}
         gate = device.net_for_terminal(terminals["G"])
-        if gate is None or gate.name != gate_name:
-            continue
+        if gate is not None and gate.name == gate_name:
+            yield device, terminals
+
+
+def active_units(cell, extraction, supply, gate_name, metal_supply):
+    """Source contacts of the bottom device of every unit, grouped by the unit's inner node."""
+    units = {}
+    for device, terminals in gated_devices(extraction, gate_name):
         nets = {side: device.net_for_terminal(terminals[side]) for side in ("S", "D")}
         on_supply = [side for side, net in nets.items() if net is not None and net.name == supply]
         if len(on_supply) != 1:
@@ -556,11 +561,7 @@ def stacked_units(cell, extraction, supply, gate_name):
     """
     stages = {}
     nets = {}
-    for device in extraction.circuit.each_device():
-        terminals = {definition.name: definition.id() for definition in device.device_class().terminal_definitions()}
-        gate = device.net_for_terminal(terminals["G"])
-        if gate is None or gate.name != gate_name:
-            continue
+    for device, terminals in gated_devices(extraction, gate_name):
         ends = [device.net_for_terminal(terminals[side]) for side in ("S", "D")]
         if None in ends:
             raise MeasurementError(f"device at {cell.where(device.trans.disp)} has an open source or drain")

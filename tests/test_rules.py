@@ -127,12 +127,13 @@ def test_missing_gds_fails(tmp_path):
     assert "no GDS" in result.stderr
 
 
-def test_garbled_gds_fails(tmp_path):
-    path = case_gds(tmp_path, "rules_lub_far.txt")
+@pytest.mark.parametrize("name, options", [("rules_lub_far.txt", ()), ("rules_centroid_x.txt", ("--centroid",))])
+def test_garbled_gds_fails(tmp_path, name, options):
+    path = case_gds(tmp_path, name)
     data = bytearray(path.read_bytes())
     data[8:40] = bytes(range(200, 232))
     path.write_bytes(bytes(data))
-    result, figures = run(path)
+    result, figures = run(path, *options)
     assert result.returncode != 0
     assert figures == {}
     assert "cannot read" in result.stderr
@@ -299,14 +300,3 @@ def test_centroid_without_diode_fails(tmp_path):
     assert result.returncode != 0
     assert figures == {}
     assert "no unit has its drain on IREF" in result.stderr
-
-
-def test_centroid_garbled_gds_fails(tmp_path):
-    path = case_gds(tmp_path, "rules_centroid_x.txt")
-    data = bytearray(path.read_bytes())
-    data[8:40] = bytes(range(200, 232))
-    path.write_bytes(bytes(data))
-    result, figures = run(path, "--centroid")
-    assert result.returncode != 0
-    assert figures == {}
-    assert "cannot read" in result.stderr
