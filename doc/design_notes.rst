@@ -428,12 +428,13 @@ Starved pin (runs 3 to 7)
 
 Detector threshold
   A 2 um by 8 um NMOS at 2.5 uA trips at 0.99 V to 1.13 V over the three
-  device corners and -40 C to 125 C (a DC sweep of the device alone), below
+  device corners and -40 C to 125 C (a DC sweep of the device alone,
+  2026-12-25), below
   the 1.3 V that the ratio sweeps reach and about 0.25 V above VGN at every
   corner.
 
 Clamp leakage at the window's low end
-  In a DC run of the follower alone at ff and 125 C, with its gate at
+  In a DC run of the follower alone (2026-12-25) at ff and 125 C, with its gate at
   VGN + 1.2 V (1.877 V) and its source at 1.33 V, where SD sits when
   ISNK20's pin is at the window's low end, the 10 um follower of ISNK20
   passes 5.3 nA (0.027% of its copy) and the 1.25 um follower of ISNK2P5

@@ -71,7 +71,7 @@ The block configurations hold each drawn cell alone, extracted, in a testbench o
 | gd_div3: ISNK2P5 against an eighth of eight bench units (project row) | at most 0.05% | 0.00032% | fast, 3.6 V |
 | gd_start: every output within reach of its rail, EN high and low (project row) | at most 50 mV | 12.2 mV | slow |
 
-The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_array fail its LU.b row. Both circuit faults are slips in gd_down's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, and `signoff/pending` is empty.
+The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_array fail its LU.b row. Both circuit faults are slips in gd_down's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, when `signoff/pending` was empty. It now holds one row of the project's own, the isolation between outputs, which is beyond the specification and not built yet.
 
 ### Drawn cells
 
@@ -110,7 +110,7 @@ The pin therefore carries 3.0% to 5.7% less than 20 uA, and every output is that
 
 ### Noise and supply rejection
 
-The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise). The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 2.0 nA (0.085%) at tt and 2.2 nA (0.094%) at fast. Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.66%/V to 4.5%/V at 1 MHz. Both come from the protection gates, which sit at VDD. The gate capacitance of each protection NMOS couples supply ripple into its sunk pin, and the column's protection device loads the up mirror's diode node, which MPM copies into ISRC20. In scratch AC runs on the extracted circuit, holding VPROT at a quiet level cut the sunk outputs' figures at 1 MHz by 8 to 35 times and halved ISRC20's. The datasheet gives the figures for each output.
+The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise). The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 2.0 nA (0.085%) at tt and 2.2 nA (0.094%) at fast. Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.66%/V to 4.5%/V at 1 MHz. Both come from the protection gates, which sit at VDD. The gate capacitance of each protection NMOS couples supply ripple into its sunk pin, and the column's protection device loads the up mirror's diode node, which MPM copies into ISRC20. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding VPROT at a quiet level cut the sunk outputs' figures at 1 MHz by 8 to 35 times and halved ISRC20's. The datasheet gives the figures for each output.
 
 ### Disturbance between outputs
 

@@ -134,6 +134,8 @@ Worst ratio error in the window against temperature, from the Verilog-A model fi
 
 ## Operating modes
 
+The figures in this section and in the application notes come from the same `signoff run --release signoff/guidor.toml` of 2026-12-25 as the electrical characteristics (its startup, ratio, step, noise and model testbenches), except where a paragraph names another run.
+
 **Enabled.** With EN high every loop runs and the outputs follow I(IREF). GUIDOR starts by itself after the VDD ramp and needs no kick, because no loop has a dead or latched state while the reference is present.
 
 **Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.3 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.013 uA or less.
@@ -172,7 +174,7 @@ These figures come from the step testbench in the same sign-off run. A consumer 
 | ISNK20 | 0.0012, 0.0011, 0.0044 %/V | 1.3, 1.0, 4.5 %/V |
 | ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.66, 1.3, 4.2 %/V |
 
-ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gates, which sit at VDD while GUIDOR is enabled. The gate capacitance of each sunk output's protection NMOS couples supply ripple into its pin, and because every protection device is sized with its output current, the sunk outputs show nearly equal shares at fast. ISRC20 takes its share through the column's protection device, which loads the up mirror's diode node, and MPM copies that load into the output. ISRC20 is therefore 1.3 times ISNK20 at 1 MHz at tt, 1.8 times at slow and 0.4 times at fast. In scratch AC runs on the extracted circuit, holding the protection gates at a quiet level cut the sunk outputs' share at 1 MHz by 8 to 35 times and halved ISRC20's. Keep VDD ripple above 100 kHz low, or filter VDD, where a consumer needs its bias quiet at those frequencies.
+ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gates, which sit at VDD while GUIDOR is enabled. The gate capacitance of each sunk output's protection NMOS couples supply ripple into its pin, and because every protection device is sized with its output current, the sunk outputs show nearly equal shares at fast. ISRC20 takes its share through the column's protection device, which loads the up mirror's diode node, and MPM copies that load into the output. ISRC20 is therefore 1.3 times ISNK20 at 1 MHz at tt, 1.8 times at slow and 0.4 times at fast. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding the protection gates at a quiet level cut the sunk outputs' share at 1 MHz by 8 to 35 times and halved ISRC20's. Keep VDD ripple above 100 kHz low, or filter VDD, where a consumer needs its bias quiet at those frequencies.
 
 **Beyond compliance.** Each output keeps its ratio well past its window. The model testbench finds the point at which the error reaches 0.05% (the compliance edge) from the transistors at every corner, at 2.7 V and 3.6 V from -40 C to 125 C. A sunk output holds down to a pin voltage of 0.62 V to 0.84 V, and ISRC20 up to VDD-0.82 V to VDD-0.59 V, depending on the corner, supply and temperature, so the window end nearer each output's own rail has at least 0.56 V of margin. Past the edge the current falls towards zero as the pin reaches its own rail. Towards the other rail no edge is found up to the rail in the same sweeps.
 
