@@ -15,7 +15,7 @@ SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 .PHONY: all packages netlists model model-map layout pictures schematic-pictures plots benches pytest signoff test crossings loop-injection clean
 .DELETE_ON_ERROR:
 
-BENCHES := ratio match loops startup supply baseline step rails noise
+BENCHES := ratio match loops startup supply baseline step rails noise catch_leak
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

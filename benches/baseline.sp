@@ -18,9 +18,9 @@ Bsrc vb_src 0 V = 0.3 + (V(dir)*(1-V(x)) + (1-V(dir))*V(x))*({vdd}-1.6)
 Bsnk vb_snk 0 V = 1.3 + V(x)*({vdd}-1.6)
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 xbase vdd 0 enb irefb isrc20b isnk20b isnk10b isnk5b isnk2p5b gd_baseline
-xfixb vdd en_drv enb irefb isrc20b isnk20b isnk10b isnk5b isnk2p5b vb_src vb_snk vb_snk sw swb tb_fixture
+xfixb vdd en_drv enb irefb isrc20b isnk20b isnk10b isnk5b isnk2p5b vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ Bsrc vb_src 0 V = 0.4 + V(x)*({vdd}-1.8)
 Bsnk vb_snk 0 V = 1.4 + V(x)*({vdd}-1.8)
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 * Inject at each amplifier output. A 1 F capacitor on the mirror drain opens the loop
 * for AC only, so that T = Z(open)/Z(closed) - 1 is the return ratio taken at the drain.

@@ -25,7 +25,7 @@ Hn_isnk20 n_isnk20 0 Vn_isnk20 1
 Hn_isnk10 n_isnk10 0 Vn_isnk10 1
 Hn_isnk5 n_isnk5 0 Vn_isnk5 1
 Hn_isnk2p5 n_isnk2p5 0 Vn_isnk2p5 1
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 set outputs = ( isrc20 isnk20 isnk10 isnk5 isnk2p5 )

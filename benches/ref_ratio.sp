@@ -19,7 +19,7 @@ Venb enb 0 0
 xdiode iref iref 0 tb_units k=8
 xcopy md iref 0 tb_units k=8
 xref vdd 0 iref md eni enb isnk20 gcol vdd vbn vbp vcn vcp gd_ref
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ Bsrc vb_src 0 V = max(0, 0.4 + 0.5*(V(vdd)-1.8))
 Bsnk vb_snk 0 V = max(0, 1.4 + 0.5*(V(vdd)-1.8))
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 save v(vdd) i(vm_vdd)

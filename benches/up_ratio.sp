@@ -17,7 +17,7 @@ Icol vcol_col 0 20u
 Vm_col vcol vcol_col 0
 xbias vdd vbn vbp vcn vcp tb_bias
 xup vdd 0 vcol isrc20 gup vbn vbp gd_up
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 set wr_singlescale

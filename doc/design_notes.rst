@@ -448,6 +448,206 @@ for the detector's delay; and the starved case needs the mirror drain held
 before the pin path has pulled it down. Both want a detector of a few
 nanoseconds, or a bench edge that a consumer can be held to.
 
+Isolation between outputs: the build
+------------------------------------
+
+Each sunk loop cell now carries its own catch path, pin detector and
+protection-gate latch, and nothing of it touches VGN.
+
+* A level generator of its own (MVP, MVB and MVA, 5 uA from VBP) makes LC,
+  about 0.2 V above VGN, and VS = LC + VGS of MVB. MVB has the catch
+  follower's current density (2.5 uA/um at L = 1 um), so a follower with its
+  gate at VS holds SD at LC while it carries its copy.
+* A second branch (MVQ and the PMOS diode MRP, 2.5 uA) puts VP one VSG above
+  LC. The detector MDP, a PMOS with its gate on the pin and its source on VP,
+  conducts more than its 0.6 uA sink once the pin falls below a level
+  about 0.15 V above LC, set by the overdrive difference of MRP and MDP, so
+  the pin is compared with a level referred to VGN. DC sweeps of gd_down
+  alone put the trip at 1.155 V, 1.205 V and 1.105 V (tt, slow, fast), below
+  the 1.3 V that the ratio sweeps reach.
+* When the detector fires, MSW switches the follower MCF's gate to VS. The
+  follower then supplies SD from VDD through its limit MCL (about 1.2 times
+  the copy), so the series device keeps passing the copy and the amplifier
+  stays in control with the mirror drain at VGN. With the gate at VSS the
+  follower is off by more than 1 V, so its leakage is junction leakage only.
+* The pin path opens only when the pin draws current out of SD, which takes
+  the follower past its limit and pulls its drain Y down. MYP then turns on
+  MNSET, which pulls the protection gate PG low, and a 0.6 uA hold (MNK1,
+  switched by the detector, over MNK2 from VBN) keeps MNP off until the
+  detector releases and MPR pulls PG back up. A pin pulled below the catch
+  level is cut off within a few nanoseconds and sources nothing. With an
+  open switch the pin floats at the catch level, and the hold lowers PG over
+  about a microsecond, slowly enough that the pin follows SD while MNP
+  turns off.
+* CSD (0.5 pF) on SD slows SD when the pin is pulled down, so that the pin
+  path opens before the mirror drain is dragged.
+* PG is the loop's own node, driven from VDD through MPE and MPR, so no pin
+  edge reaches another loop's protection device. ENB holds PG low and the
+  detector's output low while GUIDOR is disabled. The shared VPROT now feeds
+  the column's protection device in gd_ref alone.
+
+Each loop draws 7.5 uA more from VDD (about 30 uA for the four), and a caught
+loop draws its copy from VDD instead of its pin.
+
+The scratch runs below are copies of the tt step testbench with every block
+as its schematic and the sunk loop cells as hand-written netlists, run on
+2026-12-25, before the schematics were drawn. Each failure met on the way:
+
+Detector with hysteresis
+  A PMOS from VBP, switched by the detector's own buffered output, added
+  current to the detector node while it was set. The operating point of the
+  whole circuit then failed at tt (gmin and source stepping and the
+  transient fallback all failed). The detector now has no hysteresis; the
+  latch on PG is the only memory.
+
+Catch level drawn down by the detector
+  With the detector's source and the follower's gate both on VS, fed by
+  2.5 uA, the 1.25 uA detector sink pulled VS down by 0.17 V. SD was then
+  held at 0.78 V, below VGN, the amplifier wound up over the 5 us of an open
+  switch (its gate reached 2.63 V), and on reclosure the mirror drain jumped
+  to 1.54 V (0.78% on the other outputs after the reclosure). The detector now has its own
+  reference branch (VP), VS is fed by 5 uA, and both carry a capacitor.
+
+Protection gate pulled low under a floating pin
+  In the first cut the detector also opened the pin path. With the switch
+  open, pulling PG from 3.3 V to 0 V coupled MNP's channel charge into the
+  floating pin, which fell to -0.61 V, so MNP conducted backwards and pulled
+  SD and the mirror drain to 0.40 V (3.1% on ISNK2P5). The pin path now
+  opens only when the catch limit is exceeded, which an open switch never
+  does.
+
+Follower gate on the detector node
+  With the follower's gate on the detector node itself, the node fell over
+  200 ns on release through the 0.16 uA sink. SD followed the gate down
+  below VGN while PG was still latched low, and the mirror drain fell to
+  0.23 V (2.5%). The follower's gate is now switched from VS by the buffered
+  detector.
+
+Detector tripping inside the window
+  A wide detector (8 um by 0.5 um) against a 0.16 uA sink trips in weak
+  inversion: the DC sweeps put it at 1.415 V to 1.43 V. At slow the ISNK20
+  detector sat armed at the window's low end, chattered, and moved ISNK5 by
+  17.9%. The reference PMOS MRP at 1 um by 1.2 um moves the trip to 1.215 V
+  to 1.28 V; with MRP at 1.6 um or 2.4 um long it was 1.30 V to 1.34 V and
+  1.43 V to 1.44 V.
+
+Reference without a capacitor
+  Without a capacitor on VP, the detector's turn-on current came out of the
+  2.5 uA branch, its output rose over about 6 ns, and the pin path opened
+  only when the pin had fallen below 0.33 V. The mirror drain fell to 0.29 V
+  (6.5% at tt, 7.1% through the near short). CVP (15 um by 15 um) restored
+  1.25%.
+
+Half-open latch
+  In a DC sweep at slow with the pin at 0.5 V, PG settled at 1.54 V and the
+  pin sourced 8.4 uA: the limit, the Y detector and MNSET formed a loop that
+  regulated PG instead of setting the latch. A feedback inverter with a
+  high threshold fixed it at first. The hold sink that replaced the latch
+  (below) pulls PG to 0 V whenever the detector is set, and the same sweep
+  gives PG = 0 V and no sourced current at tt, slow and fast.
+
+Regenerative latch and the operating point
+  With PG latched by a weak keeper and a hold, both fed back from PG through
+  an inverter, gmin and source stepping failed on the whole circuit's DC
+  operating point at tt, and ngspice fell back to a transient operating
+  point. The loops testbench then found no loop gain on the column loop
+  (|T| of 0.73 at 100 Hz) and the model testbench stopped on a failed
+  operating point. Without feedback from PG (keeper and inverter removed,
+  hold switched by the detector's output) the operating point converges
+  directly at tt, slow and fast and at both supply ends.
+
+Protection-gate edge
+  A fast fall of PG moves the other outputs up: with MNSET 4 um wide they
+  glitched by 4.1% at tt, with 2 um by 1.9%, with 1 um by 1.35%. MNSET is
+  1 um wide.
+
+Trip at the end of the ratio sweep
+  With MRP 1.2 um long the detector tripped at 1.28 V at slow. The ratio
+  sweep of gd_down alone starts at a bench voltage of 1.3 V, with the pin
+  about 30 mV lower, so at slow and 3.6 V the catch was armed on that point
+  and the error read 0.59%, and the extracted cell had two DC solutions
+  there at 2.7 V. MRP 0.8 um long moves the trip 85 mV lower at tt, 75 mV
+  at slow and 110 mV at fast; the starved case moved from 1.25% to 1.29%
+  at tt.
+
+Extracted array against schematic loop cells
+  The sign-off step testbench with every block drawn and extracted
+  (``signoff sim signoff/guidor.toml step --corner tt``, 2026-12-25) gave
+  10.4% on a starved ISNK10 and 10.9% through the near short, against 1.35%
+  with schematic cells. The mirror drain MD1 still fell by about 0.2 V in
+  the nanoseconds before the pin path opened, and the extracted array
+  couples the mirror drains to each other: MD3 followed MD1 by 4.5 mV, and
+  ISNK2P5's series device passed 0.24 uA more until its loop caught up.
+  Three attempts, each a scratch copy of the tt step testbench with the
+  extracted start-up, array, reference and up cells and schematic loop
+  cells, recorded with ISNK10 at 0 V through 1 kOhm:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Starved ISNK10
+       - MD1 lowest
+     * - as drawn
+       - 8.6%
+       - 0.62 V
+     * - detector 4 um by 0.5 um against a 2.5 uA sink
+       - 6.0%
+       - 0.66 V
+     * - detector 8 um by 0.5 um against 2.5 uA, VP fed by 5 uA, MRP 2 um wide
+       - 4.5%
+       - 0.69 V
+     * - as drawn, with about 0.5 pF from SD to VSS (CSD)
+       - 1.27%
+       - 0.69 V
+
+  CSD slows SD, so that when the pin falls below it the protection device
+  drags SD down with a time constant of its on-resistance and CSD (about
+  1.5 ns on ISNK10), and the pin path opens before SD reaches VGN. It costs
+  no leakage, because it is a MIM capacitor. Each loop cell now carries an
+  18 um by 18 um CSD above CVP.
+
+Model sweeps through the catch
+  The model testbench sweeps every pin from mid-window to its own rail. At
+  the point where the detector opens the pin path, the current of every
+  sunk pin falls to zero within one 10 mV step, and at 2.7 V and -40 C
+  ngspice's Newton iterations ran out there and it fell back to a
+  transient operating point, which the model script refuses. A limit of
+  500 iterations for a DC sweep point (itl2, with itl1 at 1000) solves
+  every point directly.
+
+The scratch cut with CSD, whose netlist the drawn schematics reproduce
+device for device, gave with the extracted array around it (other outputs'
+worst excursion and settling to 0.1%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - tt
+     - slow
+     - fast
+   * - ISNK20's switch open for 5 us
+     - 0.72%, 0.057 us
+     - 0.78%, 0.045 us
+     - 0.46%, 0.064 us
+   * - ISNK10 at 0 V through 1 kOhm
+     - 1.27%, 0.023 us
+     - 0.93%, 0.027 us
+     - 1.44%, 0.054 us
+   * - ISNK10 at 0 V through a near short
+     - 1.31%, 0.018 us
+     - not run
+     - not run
+
+What remains is the starved case's short dip: the bench pulls the pin down
+at about 0.1 V/ns, and even with CSD the mirror drain falls to about
+0.69 V at tt before the pin path opens. The sign-off figures on the
+extracted circuit are in the README. The goal of
+1% and 1 us is not a row: VGN's time constant (about 0.46 us at tt and
+0.6 us at fast) means that settling within 1 us would in effect ask for an
+excursion under about 0.9%.
+
 Schematics
 ----------
 

@@ -28,7 +28,7 @@ Vsrc vb_src 0 {{0.4 + 0.5*(vdd-1.8)}}
 Vsnk vb_snk 0 {{1.4 + 0.5*(vdd-1.8)}}
 
 xdut vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 guidor
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control
 set wr_singlescale

@@ -41,7 +41,8 @@ DECK = """GUIDOR model fit, {what} at {supply:g} V and {temp:g} C
 .temp {temp:g}
 {circuit}
 .include {root}/benches/fixture.sp
-.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15
+* A sweep that opens a sunk loop's pin path needs more Newton iterations at that point.
+.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15 itl1=1000 itl2=500
 
 Vdd vdd 0 {supply:g}
 Ven en_drv 0 {supply:g}
@@ -54,7 +55,7 @@ Esrc vb_src 0 vdd vb_snk 1
 Esnk10 vb_isnk10 0 vb_snk 0 1
 
 {dut} vdd 0 en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 {top}
-xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_isnk10 sw swb tb_fixture
+xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_isnk10 sw swb vdd 0 0 tb_fixture
 
 .control
 set wr_singlescale

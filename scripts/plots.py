@@ -125,26 +125,48 @@ def startup(spec, out):
 
 
 def step(spec, out):
-    figure, axes = plt.subplots(1, 2, figsize=(9.6, 3.6))
+    figure, axis = plt.subplots(figsize=SIZE)
     run = folder(spec, "step", "tt")
-    for axis, mode, title, window in ((axes[0], 0, "1 V step of every bench voltage at 2 us", (1.9, 2.4)),
-                                      (axes[1], 2, "the others while ISNK20's switch opens, 2 us to 7 us", (0, 14))):
-        table = wrdata.read(run / f"step_event_{mode}.dat")
-        finals = wrdata.read(run / f"step_final_{mode}.dat")
-        time = table.column("time") * 1e6
-        for index, (output, _, label) in enumerate(OUTPUTS):
-            if mode == 2 and output == "isnk20":
-                continue
-            axis.plot(time, normalised(table, finals, output) - 100, color=f"C{index}", label=label)
-        axis.set_xlim(*window)
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time (us)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("deviation from final (%)")
-    axes[0].set_ylim(-0.5, 0.5)
-    axes[1].set_ylim(-40, 40)
-    axes[1].legend(fontsize=7)
+    table = wrdata.read(run / "step_event_0.dat")
+    finals = wrdata.read(run / "step_final_0.dat")
+    time = table.column("time") * 1e6
+    for index, (output, _, label) in enumerate(OUTPUTS):
+        axis.plot(time, normalised(table, finals, output) - 100, color=f"C{index}", label=label)
+    axis.set_xlim(1.9, 2.4)
+    axis.set_ylim(-0.5, 0.5)
+    axis.set_title("1 V step of every bench voltage at 2 us, tt", fontsize=9)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("deviation from final (%)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
     save(figure, out, "step.png")
+
+
+def isolation(spec, out):
+    events = ((2, "isnk20", "ISNK20's switch open from 2 us to 7 us", (1.9, 2.15), (6.9, 7.15)),
+              (3, "isnk10", "ISNK10 at 0 V through 1 kOhm from 2 us to 12 us", (1.9, 2.15), (11.9, 12.4)))
+    figure, axes = plt.subplots(2, 2, figsize=(9.6, 6.4), sharey=True)
+    for row, (mode, event_output, title, opening, closing) in enumerate(events):
+        for corner, style in zip(CORNERS, ("-", "--", ":")):
+            run = folder(spec, "step", corner)
+            table = wrdata.read(run / f"step_event_{mode}.dat")
+            finals = wrdata.read(run / f"step_final_{mode}.dat")
+            time = table.column("time") * 1e6
+            for index, (output, _, label) in enumerate(OUTPUTS):
+                if output == event_output:
+                    continue
+                for axis in axes[row]:
+                    axis.plot(time, normalised(table, finals, output) - 100, color=f"C{index}", linestyle=style,
+                              linewidth=1, label=f"{label}, {corner}")
+        for axis, window, edge in ((axes[row][0], opening, "start"), (axes[row][1], closing, "end")):
+            axis.set_xlim(*window)
+            axis.set_ylim(-2, 2)
+            axis.set_title(f"{title}, {edge}", fontsize=9)
+            axis.set_xlabel("time (us)")
+            axis.grid(True, alpha=0.3)
+        axes[row][0].set_ylabel("other outputs, deviation (%)")
+    axes[0][1].legend(fontsize=6, ncol=2)
+    save(figure, out, "isolation.png")
 
 
 def compliance(spec, out):
@@ -207,6 +229,7 @@ def main(argv):
     loop_gain(args.spec, args.out)
     startup(args.spec, args.out)
     step(args.spec, args.out)
+    isolation(args.spec, args.out)
     compliance(args.spec, args.out)
     model_map(args.model_map, args.out)
     wrdata.report([(f"sigma_{name}", value) for name, value in sigmas.items()])
