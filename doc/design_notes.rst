@@ -648,6 +648,43 @@ extracted circuit are in the README. The goal of
 0.6 us at fast) means that settling within 1 us would in effect ask for an
 excursion under about 0.9%.
 
+Isolation between outputs: taken out again
+------------------------------------------
+
+The drawn cut above (commit 2930731) was taken out of the product before
+its sign-off finished. Its step and catch_leak figures on the extracted
+circuit (the same run) met every isolation row but the near short (2.04%
+at tt, 2.23% at fast), and the block configurations of gd_array, gd_ref,
+gd_down, gd_div1, gd_div2 and gd_div3 passed in a CI run that was stopped
+before its whole-circuit sign-off. The model testbench, however,
+sweeps every pin from mid-window to its own rail, and with the catch in
+place ngspice fell back to a transient operating point in the sweep at
+2.7 V and -40 C (``signoff run signoff/guidor.toml`` on that commit, tt;
+the slow and fast runs were stopped while still on that deck), even with
+1000 Newton iterations at the operating point and 500 at each sweep point,
+so the model script refused the run and the model rows, one of them
+locked, had no figure.
+
+The cause is in the circuit, not the simulator: the detector has no
+hysteresis. When a pin that is fed through a resistance (1 kOhm and the
+switch in the testbench) reaches the trip, opening the pin path removes the
+drop across that resistance, and the pin rises back above the trip, so no
+DC state exists in a band of about 30 mV of the source voltage. A consumer
+that holds its pin there would make the loop open and close its pin path
+over and over. A hysteresis current into the detector's node while it is
+set (0.5 uA against its 0.6 uA sink) did not let the operating point
+converge without the fallback either, in a scratch copy of the failing deck
+with schematic loop cells.
+
+What the next cut needs: a hysteresis wider than the largest drop that a
+consumer's source impedance makes at the output's current, shown by a DC
+sweep through the trip in both directions; then the model testbench at
+every corner; then the near short again, where the attempts above ended at
+2.04% to 2.23%. The schematics, layout, fault patch and pictures of the cut
+are in commit 2930731. The step testbench's new events, the catch_leak
+testbench and their rows stay in the project and are listed in
+signoff/pending.
+
 Schematics
 ----------
 

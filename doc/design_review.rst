@@ -5,9 +5,7 @@ The plan was reviewed before design work began, by reviewers who saw only the
 requirements and the plan. A second review of the plan added cases R2-1 to
 R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
-its core drawn added cases D-1 to D-4, and a review of the plan for the work
-beyond the specification added cases P-1 to P-5, of which P-1 and P-4 bear on
-the isolation between outputs that is built now. The findings of the plan reviews were
+its core drawn added cases D-1 to D-4. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -63,13 +61,13 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - Reclosing a sunk output's load switch returns MNM's channel charge
        to VGN and moves every other output for about 1 us.
      - minor
-     - Cured by the isolation of C-2 and C-5: while a sunk pin cannot take
-       its copy, its own catch follower feeds the series device from VDD,
-       so the mirror drain stays at VGN and no channel charge moves.
-     - step bench, project rows switch_isolation and
-       switch_isolation_settle (ISNK20's switch open for 5 us, every other
-       output within 2% and settled to 0.1% within 2 us, every corner).
-       Figures in the README.
+     - Measured and stated, not removed, because any cure puts a leaky
+       path on a precision node.
+     - step bench (ISNK20's switch opens for 5 us). The release run of
+       2026-12-25 with every block extracted measured a worst excursion
+       of 31%, 24% and 29% (tt, slow, fast) on the other outputs, and
+       settling to 0.1% in 2.8 us, 2.6 us and 3.2 us, which the README
+       and the datasheet's application note on load switching state.
    * - DR-6
      - At -40 C, 10 uV of VSS drop between MNR and a unit costs 0.012%,
        and extraction (C only) never sees it.
@@ -132,18 +130,13 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        other outputs move when the pin returns. The sourced pin held at
        VDD disturbs the sunk outputs far less.
      - minor
-     - Cured in each sunk loop cell. A pin detector compares the pin with
-       a level referred to VGN and switches a catch follower onto the node
-       between the protection and series devices, which holds the mirror
-       drain at VGN with the amplifier in control. When the pin draws
-       current out of that node, past the follower's limit of about 1.2
-       times the copy, the loop's own protection gate opens the pin path
-       until the detector releases. Nothing of it touches VGN.
-     - step bench, modes 3 and 5 (ISNK10 at 0 V through 1 kOhm and through
-       a near short), project rows starve_isolation, short_isolation and
-       their settling rows, starved_pin_sourcing and shorted_pin_sourcing;
-       catch_leak bench, row catch_leakage; planted fault
-       catch_reference_on_vs. Figures in the README.
+     - Stated with the figures of a testbench. A cure would hold a
+       starved mirror drain near VGN through a catch path that only the
+       amplifier's wind-up turns on, which is later work beyond the
+       specification.
+     - step bench, modes 3 and 4 (starve_excursion_pct,
+       starve_settle_us, source_overload_excursion_pct,
+       source_overload_settle_us); figures in the README
    * - C-3
      - The loops bench breaks each loop with 1 F on the mirror drain,
        which grounds the series device's source, so it may misread the
@@ -170,13 +163,9 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        returned to VGN, with a short glitch on the shared protection-gate
        node.
      - minor
-     - Cured as C-2. With the switch open the follower holds the mirror
-       drain at VGN and the pin floats at the catch level. Each sunk loop
-       drives a protection gate of its own from VDD and ENB, so the shared
-       VPROT now feeds only the column's protection device.
-     - step bench, modes 2 and 6 (ISNK20's and ISRC20's switches open for
-       5 us), project rows switch_isolation, source_switch_isolation and
-       their settling rows. Figures in the README.
+     - As C-2. Stated, with the cure as later work.
+     - step bench (switch_excursion_pct, reclose_settle_us); figures in
+       the README
    * - D-1
      - Only MNR and MH1 sat in the common-centroid array. MNM, MNC, MH2 and
        MH3 mirrored MNR from other cells, through VSS returns and across
@@ -225,25 +214,3 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        1 MHz. The datasheet states them with their cause.
      - noise testbench at tt, slow and fast (project rows output_noise, at
        most 0.1% rms, and supply_rejection, at most 0.01%/V at 1 kHz)
-   * - P-1
-     - A catch path alone cannot hold a starved sunk loop's mirror drain,
-       because the wound-up series device and the protection device tie
-       the drain to a pin at 0 V, and holding it would source up to
-       165 uA out of a sink pin.
-     - blocks the isolation rows
-     - Each loop opens its own pin path when the catch limit is exceeded,
-       and returns when its detector, which watches the pin against a
-       level referred to VGN, releases. The catch current is limited to
-       about 1.2 times the copy by MCL.
-     - step bench, modes 3 and 5, rows starved_pin_sourcing and
-       shorted_pin_sourcing (at most 10 nA) with the VDD current during the
-       starve printed (starve_idd_ua, short_idd_ua). Figures in the README.
-   * - P-4
-     - A catch leakage of 0.12 nA would be 0.038% of a 0.3125 uA copy, which
-       eats the 125 C ratio budget of the smallest six-bit output.
-     - risks a ratio row (later mode)
-     - The follower's gate is held at VSS while the detector is clear, so it
-       is off by more than 1 V and leaks junction current only.
-     - catch_leak bench, each sunk cell alone at both window ends, row
-       catch_leakage (at most 0.005% of each copy, every corner). Figures in the README.
-

@@ -41,8 +41,7 @@ DECK = """GUIDOR model fit, {what} at {supply:g} V and {temp:g} C
 .temp {temp:g}
 {circuit}
 .include {root}/benches/fixture.sp
-* A sweep that opens a sunk loop's pin path needs more Newton iterations at that point.
-.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15 itl1=1000 itl2=500
+.options method=gear reltol=1e-4 abstol=1e-14 gmin=1e-15
 
 Vdd vdd 0 {supply:g}
 Ven en_drv 0 {supply:g}

@@ -15,12 +15,12 @@ xref VDD VSS IREF MDC ENI ENB VCOL GCOL VPROT VBN VBP VCN VCP gd_ref
 xup VDD VSS VCOL ISRC20 GUP VBN VBP gd_up
 
 * sink the 20 uA copy
-xdown VDD VSS IREF MDM ISNK20 GDN ENB VBN VBP VCN VCP gd_down
+xdown VDD VSS IREF MDM ISNK20 GDN VPROT VBN VBP VCN VCP gd_down
 
 * divide: 10 uA, 5 uA and 2.5 uA
-xdiv1 VDD VSS IREF MD1 ISNK10 G1 ENB VBN VBP VCN VCP gd_div1
-xdiv2 VDD VSS IREF MD2 ISNK5 G2 ENB VBN VBP VCN VCP gd_div2
-xdiv3 VDD VSS IREF MD3 ISNK2P5 G3 ENB VBN VBP VCN VCP gd_div3
+xdiv1 VDD VSS IREF MD1 ISNK10 G1 VPROT VBN VBP VCN VCP gd_div1
+xdiv2 VDD VSS IREF MD2 ISNK5 G2 VPROT VBN VBP VCN VCP gd_div2
+xdiv3 VDD VSS IREF MD3 ISNK2P5 G3 VPROT VBN VBP VCN VCP gd_div3
 
 * Load the wiring between the blocks with an estimate, because only the blocks are drawn. About 0.1 fF/um
 * of Metal2 or Metal3 to the substrate and to neighbours: 1.5 mm of VGN, 0.5 mm of each mirror drain and

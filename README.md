@@ -71,7 +71,7 @@ The block configurations hold each drawn cell alone, extracted, in a testbench o
 | gd_div3: ISNK2P5 against an eighth of eight bench units (project row) | at most 0.05% | 0.00032% | fast, 3.6 V |
 | gd_start: every output within reach of its rail, EN high and low (project row) | at most 50 mV | 12.2 mV | slow |
 
-The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_array fail its LU.b row. Both circuit faults are slips in gd_down's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, when `signoff/pending` was empty. It now holds one row of the project's own, the isolation between outputs, which is beyond the specification and not built yet.
+The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_array fail its LU.b row. Both circuit faults are slips in gd_down's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, when `signoff/pending` was empty. It now holds the project's own isolation rows (the step testbench's four events, the starved pin's sourced current and the catch leakage), which are beyond the specification and unmet, because the catch path that met most of them (commit 2930731) was taken out again until its detector has hysteresis; the design notes give its figures and the reason.
 
 ### Drawn cells
 
@@ -122,7 +122,7 @@ The step testbench opens one sunk output's load switch for 5 us, starves one sun
 | ISNK10's bench voltage pulled from mid-window to 0 V for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
 | ISRC20's bench voltage pulled to VDD for 10 us and back | 0.046%, 0.037%, 0.043% | inside 0.1% throughout |
 
-The figures are `switch_excursion_pct`, `reclose_settle_us`, `starve_excursion_pct`, `starve_settle_us`, `source_overload_excursion_pct` and `source_overload_settle_us` of the step testbench in the same sign-off run. Both sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench, which is not in the product yet. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
+The figures are `switch_excursion_pct`, `reclose_settle_us`, `starve_excursion_pct`, `starve_settle_us`, `source_overload_excursion_pct` and `source_overload_settle_us` of the step testbench in the same sign-off run. Both sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench and a drawn cut (commit 2930731) that was taken out again because its detector has no hysteresis, so neither is in the product. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
 
 ### Operating modes
 
