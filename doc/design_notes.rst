@@ -451,7 +451,8 @@ nanoseconds, or a bench edge that a consumer can be held to.
 Isolation between outputs: the build
 ------------------------------------
 
-Each sunk loop cell now carries its own catch path, pin detector and
+In the cut of commit 2930731 (taken out again, see the next section), each
+sunk loop cell carries its own catch path, pin detector and
 protection-gate latch, and nothing of it touches VGN.
 
 * A level generator of its own (MVP, MVB and MVA, 5 uA from VBP) makes LC,
@@ -604,7 +605,7 @@ Extracted array against schematic loop cells
   CSD slows SD, so that when the pin falls below it the protection device
   drags SD down with a time constant of its on-resistance and CSD (about
   1.5 ns on ISNK10), and the pin path opens before SD reaches VGN. It costs
-  no leakage, because it is a MIM capacitor. Each loop cell now carries an
+  no leakage, because it is a MIM capacitor. Each loop cell of the cut had an
   18 um by 18 um CSD above CVP.
 
 Model sweeps through the catch
