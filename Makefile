@@ -103,16 +103,19 @@ crossings: netlists layout model
 	    done; \
 	  done; } | tee runs/crossings.txt
 
-# the loop gain by voltage injection beside the loops bench, outside CI, recorded with failures
-loop-injection: netlists model
+# The 2.5 uA loop and the up loop by voltage injection at fast with the mirror-drain wire at its estimate and
+# at three times it, and the 2.5 uA mirror device's drain current to its pin, outside CI, recorded with failures.
+INJECTION_RECORD ?= runs/loop_injection.txt
+loop-injection: netlists layout model
 	@mkdir -p runs
-	@{ echo "# Written by make loop-injection on $$(date -u +%Y-%m-%d); schematic netlists at slow, bench voltages mid-window"; \
-	  echo "## voltage injection at the input gates of the up amplifier (up) and the 2.5 uA amplifier (div3)"; \
-	  signoff sim crossings/guidor_injection.toml injection --corner slow --schematic 2>&1 | grep -E '^injection|exited'; \
-	  echo "## loops bench, current injection with the loop broken at the mirror drain (gup and g3 are the same loops)"; \
-	  signoff sim signoff/guidor.toml loops --corner slow --schematic 2>&1 | grep -E '^row|exited'; \
-	  grep -hE 'loop_(gup|g3)_0\.5' build/signoff/guidor.sim.loops/spec/loops/slow/post.log | sed 's|$(CURDIR)/||'; \
-	} | tee runs/loop_injection.txt
+	@{ echo "# Written by make loop-injection on $$(date -u +%Y-%m-%d); every leaf extracted, fast corner, bench voltages mid-window"; \
+	  for bench in injection_estimate injection_upper transfer; do \
+	    echo "## $$bench"; \
+	    signoff sim crossings/guidor_injection.toml $$bench --corner fast 2>&1 | grep -E '^(injection|transfer)|^row|exited|FAIL'; \
+	  done; \
+	  echo "## gd_div3's compensation capacitor as extracted"; \
+	  grep -i cap_cmim build/signoff/guidor.sim.transfer/netlists/gd_div3.spice; \
+	} | tee $(INJECTION_RECORD)
 
 # the model fitted at each corner, run over the supply and temperature range, outside CI, recorded with failures
 MODEL_CORNERS := tt slow fast

@@ -13,8 +13,9 @@ Vswb swb 0 0
 Vsrc vb_src 0 {0.4 + 0.5*(vdd-1.8)}
 Vsnk vb_snk 0 {1.4 + 0.5*(vdd-1.8)}
 
-* read every pin current as a voltage of 1 V/A
-xdut vdd 0 en iref pin_isrc20 pin_isnk20 pin_isnk10 pin_isnk5 pin_isnk2p5 guidor
+* Read every pin current as a voltage of 1 V/A. The mirror drains' wire is at three times its estimate,
+* an upper bound until the routes are drawn.
+xdut vdd 0 en iref pin_isrc20 pin_isnk20 pin_isnk10 pin_isnk5 pin_isnk2p5 guidor md_wire=3
 Vn_isrc20 pin_isrc20 isrc20 0
 Vn_isnk20 isnk20 pin_isnk20 0
 Vn_isnk10 isnk10 pin_isnk10 0
@@ -51,6 +52,15 @@ foreach k 1 2 3 4 5
 end
 let noise_max_pct = vecmax({$dc}.noise_shares)
 echo "noise_max_pct = $&noise_max_pct"
+
+* integrate each output's noise from 10 MHz to 100 MHz as well, for the datasheet
+foreach out $outputs
+  noise v(n_{$out}) vdd dec 20 10meg 100meg 1
+  let share = onoise_total/{$dc}.dc_{$out}*100
+  let rms_na = onoise_total*1e9
+  echo "noise_hf_{$out}_pct = $&share"
+  echo "noise_hf_{$out}_na = $&rms_na"
+end
 
 * take each output's current per volt of VDD at 1 kHz and 1 MHz, as a share of its current
 ac dec 10 100 10meg

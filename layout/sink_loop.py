@@ -244,13 +244,13 @@ class SinkLoop:
         kit.port(self.top, "Metal2", "ISNK", drain, TOP - 0.3, 0.3)
 
 
-    def capacitor(self):
+    def capacitor(self, width):
         print(f"{self.name}: compensation capacitor")
 
         # Stack the ring's right side up to Metal5, so the bottom plate sits on VSS beside the ring.
         right = self.ring_right
         cc_x, cc_y = right - RING_WIDTH + 0.6, VSS_RAIL_Y + 0.6
-        kit.place(self.top, kit.device(self.layout, "cmim", w="31.6u", l="31.6u"), cc_x, cc_y)
+        kit.place(self.top, kit.device(self.layout, "cmim", w=f"{width}u", l="31.6u"), cc_x, cc_y)
         kit.via_stack(self.top, "Metal1", "Metal5", right - RING_WIDTH, VSS_RAIL_Y, right, self.ring_top)
 
         # Join the top plate to G through a TopMetal1 strap from a stack on the G line.
@@ -281,10 +281,10 @@ class SinkLoop:
         return self.layout
 
 
-def draw(name, output, series_width, series_fingers, protection_width):
+def draw(name, output, series_width, series_fingers, protection_width, capacitor_width=31.6):
     """Draw one sink loop cell and return its layout."""
     loop = SinkLoop(name, output)
     loop.amplifier()
     loop.series_ring(series_width, series_fingers, protection_width)
-    loop.capacitor()
+    loop.capacitor(capacitor_width)
     return loop.finish()

@@ -19,7 +19,8 @@ VBN copy} 1531 246 0 0 0.2 0.2 {layer=8}
 T {tail 5 uA, VBP copy} 1141 -34 0 0 0.2 0.2 {layer=8}
 T {gm near 17 uS sets unity gain} 798 106 0 0 0.2 0.2 {layer=8}
 T {matches MINF} 1271 106 0 0 0.2 0.2 {layer=8}
-T {dominant pole, 1.5 pF} 415 96 0 0 0.2 0.2 {layer=8}
+T {dominant pole, 4.5 pF: three times the others, so that
+the amplifier adds little noise through MD} 415 96 0 0 0.2 0.2 {layer=8}
 N 0 -140 70 -140 {}
 N 0 -300 0 -240 {}
 N 0 -240 0 -170 {}
@@ -228,5 +229,5 @@ C {sg13g2_pr/cap_cmim.sym} 400 60 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
 m=1
-w=31.6e-6
+w=94.8e-6
 l=31.6e-6}
