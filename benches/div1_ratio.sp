@@ -23,12 +23,14 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isnk10)
+save v(vb_snk) v(iref) v(md1) i(v.xfix.vm_iref) i(v.xfix.vm_isnk10)
 
 dc Vx 0 1 0.05
 let i_ref = i(v.xfix.vm_iref)
 let i_isnk10 = i(v.xfix.vm_isnk10)
 let v_snk = v(vb_snk)
-wrdata div1_ratio.dat i_ref i_isnk10 v_snk
+let v_vgn = v(iref)
+let v_md1 = v(md1)
+wrdata div1_ratio.dat i_ref i_isnk10 v_snk v_vgn v_md1
 .endc
 .end

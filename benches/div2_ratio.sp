@@ -22,12 +22,14 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isnk5)
+save v(vb_snk) v(iref) v(md) i(v.xfix.vm_iref) i(v.xfix.vm_isnk5)
 
 dc Vx 0 1 0.05
 let i_ref = i(v.xfix.vm_iref)
 let i_isnk5 = i(v.xfix.vm_isnk5)
 let v_snk = v(vb_snk)
-wrdata div2_ratio.dat i_ref i_isnk5 v_snk
+let v_vgn = v(iref)
+let v_md2 = v(md)
+wrdata div2_ratio.dat i_ref i_isnk5 v_snk v_vgn v_md2
 .endc
 .end

@@ -22,7 +22,7 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(iref) v(vb_src) v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
+save v(iref) v(vb_src) v(vb_snk) v(xdut.vcol) v(xdut.mdc) v(xdut.xup.md) v(xdut.mdm) v(xdut.md1) v(xdut.md2) v(xdut.md3) i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
 * sweep every output upward together
 dc Vx 0 1 0.05
@@ -34,7 +34,15 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 let v_src = v(vb_src)
 let v_snk = v(vb_snk)
-wrdata ratio_together.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5 v_src v_snk
+let v_vgn = v(iref)
+let v_vcol = v(xdut.vcol)
+let v_mdc = v(xdut.mdc)
+let v_md_up = v(xdut.xup.md)
+let v_mdm = v(xdut.mdm)
+let v_md1 = v(xdut.md1)
+let v_md2 = v(xdut.md2)
+let v_md3 = v(xdut.md3)
+wrdata ratio_together.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5 v_src v_snk v_vgn v_vcol v_mdc v_md_up v_mdm v_md1 v_md2 v_md3
 
 * print the IREF pin and every pin current at mid-window
 let mid = length(v_src)/2 - 0.5
@@ -64,6 +72,14 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 let v_src = v(vb_src)
 let v_snk = v(vb_snk)
-wrdata ratio_opposite.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5 v_src v_snk
+let v_vgn = v(iref)
+let v_vcol = v(xdut.vcol)
+let v_mdc = v(xdut.mdc)
+let v_md_up = v(xdut.xup.md)
+let v_mdm = v(xdut.mdm)
+let v_md1 = v(xdut.md1)
+let v_md2 = v(xdut.md2)
+let v_md3 = v(xdut.md3)
+wrdata ratio_opposite.dat i_iref i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5 v_src v_snk v_vgn v_vcol v_mdc v_md_up v_mdm v_md1 v_md2 v_md3
 .endc
 .end

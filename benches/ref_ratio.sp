@@ -24,12 +24,14 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vb_snk) i(v.xfix.vm_iref) i(v.xfix.vm_isnk20)
+save v(vb_snk) v(iref) v(md) i(v.xfix.vm_iref) i(v.xfix.vm_isnk20)
 
 dc Vx 0 1 0.05
 let i_ref = i(v.xfix.vm_iref)
 let i_isnk20 = i(v.xfix.vm_isnk20)
 let v_snk = v(vb_snk)
-wrdata ref_ratio.dat i_ref i_isnk20 v_snk
+let v_vgn = v(iref)
+let v_mdc = v(md)
+wrdata ref_ratio.dat i_ref i_isnk20 v_snk v_vgn v_mdc
 .endc
 .end

@@ -22,12 +22,14 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vb_src) i(vm_col) i(v.xfix.vm_isrc20)
+save v(vb_src) v(vcol) v(xup.md) i(vm_col) i(v.xfix.vm_isrc20)
 
 dc Vx 0 1 0.05
 let i_ref = i(vm_col)
 let i_isrc20 = i(v.xfix.vm_isrc20)
 let v_src = v(vb_src)
-wrdata up_ratio.dat i_ref i_isrc20 v_src
+let v_vcol = v(vcol)
+let v_md_up = v(xup.md)
+wrdata up_ratio.dat i_ref i_isrc20 v_src v_vcol v_md_up
 .endc
 .end
