@@ -331,6 +331,69 @@ Broken blocks
   its 3.6 V end. The start-up cell's figure is large because the bench's
   1 uA pulls drive the unheld gates far above VDD.
 
+Mirror drain rows
+  A ratio row alone cannot tell an equalization loop from a cascode. With
+  its series gate held at a fixed level near its working point, a loop cell
+  keeps its mirror drain within some tens of millivolts of VGN, and the
+  stiff units turn that into an error under the 0.05% limit. Each loop
+  cell's ratio testbench and the whole circuit's ratio testbench therefore
+  also write every mirror drain and its loop's reference node, and
+  ``scripts/drain_offset.py`` prints the largest difference over every
+  point of the sweep (``drain_offset_max_mv``, and one figure for each
+  loop). The column loop (MDC) and the four sunk loops (MDM, MD1, MD2,
+  MD3) refer to VGN, which in a block testbench is the node of the bench
+  units' diode (MNR of gd_array in gd_div1's). The up loop's own MD refers
+  to VCOL. Project rows hold the figure to at most 1 mV at both supply
+  ends and every corner: up_drain_offset, column_drain_offset,
+  down_drain_offset, div1_drain_offset, div2_drain_offset and
+  div3_drain_offset in the block configurations, and drain_offset in the
+  guidor configuration. gd_array has no such row, because its testbench
+  holds every drain with a bench source, and neither has gd_start, which
+  has no loop.
+
+  The rows were met in ``signoff sim CONFIG ratio`` at each corner, on the
+  extracted cells, when they were added. Every worst point is at 3.6 V.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Configuration
+       - tt
+       - slow
+       - fast
+     * - gd_up
+       - 0.287 mV
+       - 0.250 mV
+       - 0.381 mV
+     * - gd_ref
+       - 0.142 mV
+       - 0.097 mV
+       - 0.224 mV
+     * - gd_down, gd_div1, gd_div2, gd_div3
+       - 0.144 mV
+       - 0.101 mV
+       - 0.216 mV
+     * - guidor, up loop
+       - 0.289 mV
+       - 0.251 mV
+       - 0.384 mV
+     * - guidor, every other loop
+       - 0.142 mV
+       - 0.097 mV
+       - 0.223 mV
+
+  The planted fault ``tests/faults/div2_gate_on_tail.patch`` wires gd_div2's
+  series gate to the amplifier's tail node TAIL instead of to its output,
+  in the schematic and the layout alike. The faulted cell still passed the
+  kit's DRC and LVS (``signoff run signoff/gd_div2.toml --only drc,lvs``,
+  run once outside CI). TAIL follows VGN and sits 50 mV to 90 mV above the
+  series gate's working level, so MD settles 68 mV to 120 mV above VGN and
+  div2_drain_offset fails at every corner. With the patch applied,
+  ``signoff sim signoff/gd_div2.toml ratio`` read the ratio row
+  div2_ratio_error at 0.044% and 0.048% at tt (2.7 V and 3.6 V) and 0.036%
+  and 0.041% at slow, which pass, and at 0.052% and 0.055% at fast, which
+  fail.
+
 Isolation between outputs: first study
 --------------------------------------
 

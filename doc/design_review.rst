@@ -5,7 +5,8 @@ The plan was reviewed before design work began, by reviewers who saw only the
 requirements and the plan. A second review of the plan added cases R2-1 to
 R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
-its core drawn added cases D-1 to D-4. The findings of the plan reviews were
+its core drawn added cases D-1 to D-4. A review of the design with every
+leaf drawn and extracted added case A-2. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -214,3 +215,22 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        1 MHz. The datasheet states them with their cause.
      - noise testbench at tt, slow and fast (project rows output_noise, at
        most 0.1% rms, and supply_rejection, at most 0.01%/V at 1 kHz)
+   * - A-2
+     - The block ratio rows cannot tell a working equalization loop from a
+       cascode. gd_div2's block testbench at tt with its series gate held
+       at its own mid-window DC value, a loop with no gain, gave 0.0026%,
+       inside the 0.05% row by 20 times, and 100 mV in series with the
+       amplifier's VGN input still passed (0.0497%). The other block
+       testbenches are built alike.
+     - risks a row
+     - Every loop cell's ratio testbench and the whole circuit's ratio
+       testbench print the largest difference between each mirror drain
+       and its loop's reference (VGN, or VCOL for the up loop) over the
+       whole sweep, held by project rows of at most 1 mV at both supply
+       ends and every corner. A planted fault wires gd_div2's series gate
+       to the amplifier's tail node, in the schematic and the layout alike.
+     - rows up_drain_offset, column_drain_offset, down_drain_offset,
+       div1_drain_offset, div2_drain_offset and div3_drain_offset in the
+       block configurations and drain_offset in the guidor configuration,
+       at tt, slow and fast; the planted fault div2_gate_on_tail in the
+       gd_div2 configuration, which must fail div2_drain_offset
