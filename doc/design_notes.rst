@@ -145,31 +145,77 @@ Block testbenches
   (``tb_bias``, fed with 5 uA), and the up loop's MPR is drained by a 20 uA
   bench source through an ammeter.
 
-Loop gain cross-check
----------------------
+Loop gain and the 2.5 uA output's noise
+---------------------------------------
 
-The ``loops`` testbench breaks each loop with 1 F on its mirror drain, which
-grounds the series device's source for AC. ``make loop-injection`` compares
-it with a voltage injected in series with the amplifier's input gate, at
-slow with the bench voltages at mid-window, on the schematic netlists
-(``runs/loop_injection.txt``, 2026-12-25):
+The first ``loops`` testbench broke each loop with 1 F on its mirror drain.
+That grounds the series device's source for AC, so the testbench never saw
+the mirror drain's capacitance, the second pole of every loop. A voltage
+injected in series with the amplifier's input gate keeps that load, and
+at slow on the schematic netlists it gave 87.0 deg (up loop) and 85.6 deg
+(2.5 uA loop) against the testbench's 79.1 deg and 84.1 deg (``make
+loop-injection``, 2026-12-25). The ``loops`` testbench now is that
+injection (``scripts/loop_injection.py``). It finds each amplifier's input
+device as the one MOS whose gate is on the mirror drain, so it runs on the
+extracted cells too, and it injects at all six loops in turn at the bottom,
+middle and top of the window.
 
-.. list-table::
-   :header-rows: 1
+Noise that rises past the loop
+  At fast the noise testbench gave ISNK2P5 0.0945% rms from 1 Hz to 10 MHz
+  against the project's 0.1%, and 0.0997% with 100 fF more on every mirror
+  drain (scratch runs of the noise deck on the extracted cells of the
+  previous design). The density still rose at 10 MHz, and closed-loop
+  peaking of the 2.5 uA loop was suspected. ``make loop-injection`` at
+  fast, with MD3's wire at its estimate and at three times it, ruled that
+  out (``runs/loop_injection_cc_1p5pf.txt``, gd_div3 with its 1.5 pF
+  capacitor):
 
-   * - Loop
-     - Voltage injection
-     - ``loops`` testbench
-   * - Up loop (gd_up)
-     - 87.0 deg at 1.33 MHz, 71.4 dB
-     - 79.1 deg at 1.16 MHz, 71.3 dB
-   * - 2.5 uA loop (gd_div3)
-     - 85.6 deg at 1.51 MHz, 81.0 dB
-     - 84.1 deg at 1.51 MHz, 81.0 dB
+  .. list-table::
+     :header-rows: 1
 
-The testbench reads the phase margin 1.5 deg to 8 deg low, on the safe side,
-and the DC gain agrees. The injection needs the schematic's net and device
-names, so it was not run on the extracted gd_up.
+     * - MD3 wire
+       - Phase margin
+       - Crossover
+       - MH3 drain current to pin, peak
+       - at 10 MHz
+       - at 30 MHz
+     * - 50 fF
+       - 84.2 deg
+       - 1.27 MHz
+       - 1.030
+       - 0.982
+       - 0.732
+     * - 150 fF
+       - 83.2 deg
+       - 1.27 MHz
+       - 1.044
+       - 0.946
+       - 0.593
+
+  The transfer never rises more than 4.4% above one, so the loop does not
+  amplify MH3's noise. ngspice's device contributions (a scratch ``.noise``
+  at fast on the same netlists, 100 fF on MD3) put 74% of the 2.35 nA rms
+  in MH3's own nine devices, 18% in the amplifier and 7% in the series
+  device MS3. A unit is three 10 um devices in series, and above about
+  1 MHz the gate capacitance of the lower two shorts their shared nodes,
+  so the drain-side device's channel noise reaches the pin without their
+  degeneration. That device has three times the unit's W/L, and it gives
+  0.60 pA/rtHz of the 0.82 pA/rtHz at 10 MHz. A long device's distributed
+  channel does the same, so this part is the mirror's own noise and sets
+  about 0.086% at fast. The part that follows MD3's capacitance is the
+  amplifier's. Above the loop's crossover its output noise current is
+  integrated on Cc and MS3 copies it onto MD, whose capacitance draws the
+  current from the pin, so it scales as C(MD)/Cc.
+
+  The fix raises gd_div3's Cc from 1.5 pF to 4.5 pF (a 94.8 um by 31.6 um
+  cap_cmim). In scratch runs with 100 fF more on every mirror drain, ISNK2P5
+  gave 0.0997%, 0.0927%, 0.0911% and 0.0904% at fast with 1.5, 3, 4.5 and
+  6 pF, and 0.0890% to 0.0814% at tt. Past 4.5 pF only MH3 is left. With
+  4.5 pF, ``make loop-injection`` gives 88.0 deg at 0.44 MHz and 87.7 deg
+  with three times the wire, and the transfer peaks at 1.010 and 1.015
+  (``runs/loop_injection.txt``). The other loops keep 1.5 pF, because their
+  outputs have noise to spare (ISNK5 0.066% at fast with the upper-bound
+  wire).
 
 Probe on a port
   After the units moved into gd_array, the mirror drain MD became a port of
@@ -177,7 +223,7 @@ Probe on a port
   because a port takes the name of the net outside the cell; ngspice failed
   and ``make loop-injection`` recorded the failure. The injected copy of the
   cell now also holds a unity VCVS from MD to a node of its own,
-  ``fed_back``, which the deck reads. The run above is after the fix.
+  ``fed_back``, which the deck reads.
 
 Drawn core
 ----------
@@ -615,7 +661,7 @@ Regenerative latch and the operating point
   an inverter, gmin and source stepping failed on the whole circuit's DC
   operating point at tt, and ngspice fell back to a transient operating
   point. The loops testbench then found no loop gain on the column loop
-  (|T| of 0.73 at 100 Hz) and the model testbench stopped on a failed
+  (a loop gain magnitude of 0.73 at 100 Hz) and the model testbench stopped on a failed
   operating point. Without feedback from PG (keeper and inverter removed,
   hold switched by the detector's output) the operating point converges
   directly at tt, slow and fast and at both supply ends.

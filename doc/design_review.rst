@@ -6,7 +6,7 @@ requirements and the plan. A second review of the plan added cases R2-1 to
 R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
 its core drawn added cases D-1 to D-4. A review of the design with every
-leaf drawn and extracted added case A-2. The findings of the plan reviews were
+leaf drawn and extracted added cases A-1, A-2 and A-4. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -215,6 +215,24 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        1 MHz. The datasheet states them with their cause.
      - noise testbench at tt, slow and fast (project rows output_noise, at
        most 0.1% rms, and supply_rejection, at most 0.01%/V at 1 kHz)
+   * - A-1
+     - The noise row had little real margin. At fast ISNK2P5 gave 0.0945%
+       against 0.1%, 94% of it between 1 MHz and 10 MHz, with the density
+       still rising at 10 MHz and 30 MHz, and 100 fF more on MD3 gave
+       0.0997%. Closed-loop peaking of the 2.5 uA loop was suspected.
+     - risks a row
+     - Voltage injection at fast showed 84 deg and no peaking, and the
+       transfer from MH3's drain current to the pin peaks at 1.03. The rise
+       is MH3's own channel noise, and the part that grows with MD3's wire
+       is the amplifier's noise through MD's capacitance. gd_div3's Cc was
+       tripled to 4.5 pF. The loops testbench now injects at each
+       amplifier's input gate, so that it sees the mirror drain's load, and
+       it and the noise testbench run with every mirror drain's wire at
+       three times its estimate. The noise testbench prints 10 MHz to
+       100 MHz too.
+     - loops testbench (phase_margin) and noise testbench (output_noise)
+       at tt, slow and fast with md_wire = 3; ``make loop-injection``
+       (``runs/loop_injection.txt`` and ``runs/loop_injection_cc_1p5pf.txt``)
    * - A-2
      - The block ratio rows cannot tell a working equalization loop from a
        cascode. gd_div2's block testbench at tt with its series gate held
