@@ -8,7 +8,13 @@ DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/rules.py layout/picture.py,$(wildcard layout/*.py))
 JOBS ?= $(shell nproc)
-PYTHON_PACKAGES := build/python-packages.stamp
+
+# Run every script through the project's own environment, and put it first on PATH for signoff, whose
+# benches call python3 by name.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PYTHON_PACKAGES := $(VENV)/packages.stamp
+SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 
@@ -21,18 +27,19 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: packages netlists layout model benches
 
-# install the Python packages that the scripts import, pinned
+# install the Python packages that the scripts import, pinned, in a virtual environment
 packages: $(PYTHON_PACKAGES)
 $(PYTHON_PACKAGES): requirements.txt
 	@mkdir -p build
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS) spice/gd_baseline.sp
 
 # type out the baseline's regular array
-spice/gd_baseline.sp: tools/mkbaseline.py
-	python3 tools/mkbaseline.py $@
+spice/gd_baseline.sp: tools/mkbaseline.py | $(PYTHON_PACKAGES)
+	$(PYTHON) tools/mkbaseline.py $@
 
 # netlist each schematic as a subcircuit
 build/spice/%.spice: xschem/%.sch
@@ -54,7 +61,7 @@ PCELL_LOCK := /tmp/ihp-sg13g2-pcell.lock
 layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py $(LAYOUT_MODULES) $(PYTHON_PACKAGES)
 	@mkdir -p build/gds
-	flock $(PCELL_LOCK) python3 layout/$*.py $@
+	flock $(PCELL_LOCK) $(PYTHON) layout/$*.py $@
 
 # picture of each drawn cell
 pictures: $(PICTURES)
@@ -71,57 +78,63 @@ doc/schematics/%.png: xschem/%.sch
 
 # the datasheet's curves from the last sign-off run of the whole circuit
 plots: $(PYTHON_PACKAGES)
-	python3 scripts/plots.py build/signoff/guidor/spec --model-map runs/model_map.txt --out doc/plots
+	$(PYTHON) scripts/plots.py build/signoff/guidor/spec --model-map runs/model_map.txt --out doc/plots
 
 # run every bench once at typical on the machine's cores, each bench's figures on its own line
 benches: netlists layout model $(PYTHON_PACKAGES)
-	signoff sim signoff/guidor.toml $(BENCHES) --corner tt -j $(JOBS)
+	$(SIGNOFF) sim signoff/guidor.toml $(BENCHES) --corner tt -j $(JOBS)
 
 pytest: $(PYTHON_PACKAGES)
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off on every configuration
 signoff: netlists layout model $(PYTHON_PACKAGES)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@status=0; times=""; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || status=1; \
+	  seconds=$$(($$(date +%s) - start)); \
+	  times="$$times$$(printf '%-26s %4d min %2d s' $$config $$((seconds / 60)) $$((seconds % 60)))\n"; \
+	done; \
+	echo "== time of each configuration"; printf "$$times"; \
+	exit $$status
 
 test: pytest signoff
 
 # the shortest benches at the crossings of the ranges, outside CI, recorded with failures
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := ratio loops startup
-crossings: netlists layout model
+crossings: netlists layout model $(PYTHON_PACKAGES)
 	@mkdir -p runs
 	@{ echo "# Written by make crossings on $$(date -u +%Y-%m-%d); rows as signoff sim prints them"; \
 	  for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
 	      echo "## $$bench at $$corner"; \
-	      signoff sim crossings/guidor_crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^row |exited|not measured'; \
+	      $(SIGNOFF) sim crossings/guidor_crossings.toml $$bench --corner $$corner 2>&1 | grep -E '^row |exited|not measured'; \
 	    done; \
 	  done; } | tee runs/crossings.txt
 
 # the loop gain by voltage injection beside the loops bench, outside CI, recorded with failures
-loop-injection: netlists model
+loop-injection: netlists model $(PYTHON_PACKAGES)
 	@mkdir -p runs
 	@{ echo "# Written by make loop-injection on $$(date -u +%Y-%m-%d); schematic netlists at slow, bench voltages mid-window"; \
 	  echo "## voltage injection at the input gates of the up amplifier (up) and the 2.5 uA amplifier (div3)"; \
-	  signoff sim crossings/guidor_injection.toml injection --corner slow --schematic 2>&1 | grep -E '^injection|exited'; \
+	  $(SIGNOFF) sim crossings/guidor_injection.toml injection --corner slow --schematic 2>&1 | grep -E '^injection|exited'; \
 	  echo "## loops bench, current injection with the loop broken at the mirror drain (gup and g3 are the same loops)"; \
-	  signoff sim signoff/guidor.toml loops --corner slow --schematic 2>&1 | grep -E '^row|exited'; \
+	  $(SIGNOFF) sim signoff/guidor.toml loops --corner slow --schematic 2>&1 | grep -E '^row|exited'; \
 	  grep -hE 'loop_(gup|g3)_0\.5' build/signoff/guidor.sim.loops/spec/loops/slow/post.log | sed 's|$(CURDIR)/||'; \
 	} | tee runs/loop_injection.txt
 
 # the model fitted at each corner, run over the supply and temperature range, outside CI, recorded with failures
 MODEL_CORNERS := tt slow fast
-model-map: model netlists layout
+model-map: model netlists layout $(PYTHON_PACKAGES)
 	@mkdir -p runs
 	@{ echo "# Written by make model-map on $$(date -u +%Y-%m-%d); every map figure is the Verilog-A model's, at the parameters that the model bench fitted at each corner"; \
 	  echo "## model bench at every corner (the fit, and the model against the transistors)"; \
-	  signoff sim signoff/guidor.toml model 2>&1 | grep -E '^model |^row |exited|not measured|FAIL'; \
-	  python3 scripts/model_map.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/signoff/guidor.sim.model/spec/model/$(corner)/guidor_fit.model) 2>&1; \
+	  $(SIGNOFF) sim signoff/guidor.toml model 2>&1 | grep -E '^model |^row |exited|not measured|FAIL'; \
+	  $(PYTHON) scripts/model_map.py $(foreach corner,$(MODEL_CORNERS),$(corner)=build/signoff/guidor.sim.model/spec/model/$(corner)/guidor_fit.model) 2>&1; \
 	} | tee runs/model_map.txt
 
 clean:
