@@ -21,7 +21,8 @@ SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 .PHONY: all packages netlists model model-map layout pictures schematic-pictures plots benches pytest signoff test crossings loop-injection clean
 .DELETE_ON_ERROR:
 
-BENCHES := ratio match loops startup supply baseline step rails noise catch_leak
+BENCHES := ratio match loops startup enable reference_late reference_gap supply baseline \
+  step sink_switch starve short overload source_switch rails noise catch_leak
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -105,7 +106,7 @@ test: pytest signoff
 
 # the shortest benches at the crossings of the ranges, outside CI, recorded with failures
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_fast fast_passives_slow
-CROSSING_BENCHES := ratio loops startup
+CROSSING_BENCHES := ratio loops startup enable reference_late reference_gap
 crossings: netlists layout model $(PYTHON_PACKAGES)
 	@mkdir -p runs
 	@{ echo "# Written by make crossings on $$(date -u +%Y-%m-%d); rows as signoff sim prints them"; \

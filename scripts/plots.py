@@ -107,11 +107,11 @@ def normalised(table, finals, output):
 
 def startup(spec, out):
     figure, axes = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
-    run = folder(spec, "startup", "tt")
-    finals = wrdata.read(run / "startup_final.dat")
-    for axis, record, title in ((axes[0], "startup_ramp.dat", "VDD ramped over 10 us, EN tied to VDD"),
-                                (axes[1], "startup_enable.dat", "EN low from 5 us to 25 us")):
-        table = wrdata.read(run / record)
+    for axis, bench, title in ((axes[0], "startup", "VDD ramped over 10 us, EN tied to VDD"),
+                               (axes[1], "enable", "EN low from 5 us to 25 us")):
+        run = folder(spec, bench, "tt")
+        table = wrdata.read(run / f"{bench}_event.dat")
+        finals = wrdata.read(run / f"{bench}_final.dat")
         time = table.column("time") * 1e6
         for index, (output, _, label) in enumerate(OUTPUTS):
             axis.plot(time, normalised(table, finals, output), color=f"C{index}", label=label)
@@ -143,14 +143,14 @@ def step(spec, out):
 
 
 def isolation(spec, out):
-    events = ((2, "isnk20", "ISNK20's switch open from 2 us to 7 us", (1.9, 2.15), (6.9, 7.15)),
-              (3, "isnk10", "ISNK10 at 0 V through 1 kOhm from 2 us to 12 us", (1.9, 2.15), (11.9, 12.4)))
+    events = (("sink_switch", "isnk20", "ISNK20's switch open from 2 us to 7 us", (1.9, 2.15), (6.9, 7.15)),
+              ("starve", "isnk10", "ISNK10 at 0 V through 1 kOhm from 2 us to 12 us", (1.9, 2.15), (11.9, 12.4)))
     figure, axes = plt.subplots(2, 2, figsize=(9.6, 6.4), sharey=True)
-    for row, (mode, event_output, title, opening, closing) in enumerate(events):
+    for row, (bench, event_output, title, opening, closing) in enumerate(events):
         for corner, style in zip(CORNERS, ("-", "--", ":")):
-            run = folder(spec, "step", corner)
-            table = wrdata.read(run / f"step_event_{mode}.dat")
-            finals = wrdata.read(run / f"step_final_{mode}.dat")
+            run = folder(spec, bench, corner)
+            table = wrdata.read(run / f"{bench}_event.dat")
+            finals = wrdata.read(run / f"{bench}_final.dat")
             time = table.column("time") * 1e6
             for index, (output, _, label) in enumerate(OUTPUTS):
                 if output == event_output:

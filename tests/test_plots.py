@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from tables import SCRIPTS, run_script
+from tables import SCRIPTS, run_script, write_table
 
 sys.path.insert(0, str(SCRIPTS))
 import plots  # noqa: E402
@@ -62,3 +62,42 @@ def test_model_map_rows(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith("fast")) + "\n")
     with pytest.raises(MeasurementError, match="no rows at fast"):
         plots.model_map(path, tmp_path)
+
+
+def write_event(run, bench, time):
+    # outputs that ramp to their final values by 5 us
+    outputs = [output for output, _, _ in plots.OUTPUTS]
+    finals = {f"i_{output}": 1e-5 * (1 + index) for index, output in enumerate(outputs)}
+    run.mkdir(parents=True)
+    write_table(run / f"{bench}_final.dat", finals)
+    shape = np.minimum(time / 5e-6, 1)
+    write_table(run / f"{bench}_event.dat", {"time": time, **{name: value * shape for name, value in finals.items()}})
+
+
+def test_startup_reads_each_event_bench(tmp_path):
+    time = np.linspace(0, 40e-6, 81)
+    for bench in ("startup", "enable"):
+        write_event(tmp_path / bench / "tt", bench, time)
+    plots.startup(tmp_path, tmp_path)
+    assert (tmp_path / "startup.png").stat().st_size > 0
+
+    # the EN cycle's record in the start-up bench's folder, as one bench held it, must fail
+    (tmp_path / "enable" / "tt" / "enable_event.dat").rename(tmp_path / "startup" / "tt" / "startup_enable.dat")
+    with pytest.raises(MeasurementError, match="enable_event.dat"):
+        plots.startup(tmp_path, tmp_path)
+
+
+def test_isolation_reads_each_event_bench_at_every_corner(tmp_path):
+    time = np.linspace(0, 26e-6, 53)
+    for bench in ("sink_switch", "starve"):
+        for corner in plots.CORNERS:
+            write_event(tmp_path / bench / corner, bench, time)
+    plots.isolation(tmp_path, tmp_path)
+    assert (tmp_path / "isolation.png").stat().st_size > 0
+
+    # a corner missing from one event bench must fail
+    for path in (tmp_path / "starve" / "fast").iterdir():
+        path.unlink()
+    (tmp_path / "starve" / "fast").rmdir()
+    with pytest.raises(MeasurementError, match="no run folder .*starve/fast"):
+        plots.isolation(tmp_path, tmp_path)
