@@ -18,7 +18,10 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 * with no operating point at slow, and its transient fallback started the loops away from the rails.
 * 1 S, because a series device held on joins its mirror drain to the output pin, which the bench feeds
 * with about 1 mA through 1 kOhm: 10 mS let such a drain start 60 mV to 110 mV off its rail.
+* The rows run each of the four rail cases as a run of its own.
 .param gate_rail=0 drain_rail=0
+.csparam gate_level = {gate_rail}
+.csparam drain_level = {drain_rail}
 Bhold_gcol xdut.gcol 0 I = 1*(V(xdut.gcol) - {gate_rail*vdd})*max(0, 1 - time/10n)
 Bhold_gup xdut.gup 0 I = 1*(V(xdut.gup) - {gate_rail*vdd})*max(0, 1 - time/10n)
 Bhold_gdn xdut.gdn 0 I = 1*(V(xdut.gdn) - {gate_rail*vdd})*max(0, 1 - time/10n)
@@ -33,51 +36,44 @@ Bhold_md2 xdut.md2 0 I = 1*(V(xdut.md2) - {drain_rail*vdd})*max(0, 1 - time/10n)
 Bhold_md3 xdut.md3 0 I = 1*(V(xdut.md3) - {drain_rail*vdd})*max(0, 1 - time/10n)
 
 .control
-save v(xdut.gcol) v(xdut.gup) v(xdut.gdn) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(vdd) v(xdut.gcol) v(xdut.gup) v(xdut.gdn) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 save v(xdut.mdc) v(xdut.xup.md) v(xdut.mdm) v(xdut.md1) v(xdut.md2) v(xdut.md3)
 save i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
-foreach gate 0 1
-  foreach drain 0 1
-    alterparam gate_rail = $gate
-    alterparam drain_rail = $drain
-    reset
-    tran 20n 40u
+tran 20n 40u
 
-    * take the ratio error of every output at the end of the record
-    let last = length(time) - 1
-    let ref = i(v.xfix.vm_iref)[last]
-    let errors = vector(5)
-    let errors[0] = abs(i(v.xfix.vm_isrc20)[last]/ref - 1)*100
-    let errors[1] = abs(i(v.xfix.vm_isnk20)[last]/ref - 1)*100
-    let errors[2] = abs(i(v.xfix.vm_isnk10)[last]/(0.5*ref) - 1)*100
-    let errors[3] = abs(i(v.xfix.vm_isnk5)[last]/(0.25*ref) - 1)*100
-    let errors[4] = abs(i(v.xfix.vm_isnk2p5)[last]/(0.125*ref) - 1)*100
-    let worst = vecmax(errors)
-    let gate_start = v(xdut.gdn)[0]
-    let drain_start = v(xdut.mdm)[0]
-    echo "rails: GDN starts at $&gate_start V, MNM's drain at $&drain_start V, worst ratio error $&worst % after 40 us"
-    echo "rail_err_pct = $&worst"
+* take the ratio error of every output at the end of the record
+let last = length(time) - 1
+let ref = i(v.xfix.vm_iref)[last]
+let errors = vector(5)
+let errors[0] = abs(i(v.xfix.vm_isrc20)[last]/ref - 1)*100
+let errors[1] = abs(i(v.xfix.vm_isnk20)[last]/ref - 1)*100
+let errors[2] = abs(i(v.xfix.vm_isnk10)[last]/(0.5*ref) - 1)*100
+let errors[3] = abs(i(v.xfix.vm_isnk5)[last]/(0.25*ref) - 1)*100
+let errors[4] = abs(i(v.xfix.vm_isnk2p5)[last]/(0.125*ref) - 1)*100
+let worst = vecmax(errors)
+let gate_start = v(xdut.gdn)[0]
+let drain_start = v(xdut.mdm)[0]
+echo "rails: GDN starts at $&gate_start V, MNM's drain at $&drain_start V, worst ratio error $&worst % after 40 us"
+echo "rail_err_pct = $&worst"
 
-    * print how far the held nodes started from their rails
-    let gate_rail_v = $gate*v(vdd)[0]
-    let drain_rail_v = $drain*v(vdd)[0]
-    let starts = vector(12)
-    let starts[0] = v(xdut.gcol)[0] - gate_rail_v
-    let starts[1] = v(xdut.gup)[0] - gate_rail_v
-    let starts[2] = v(xdut.gdn)[0] - gate_rail_v
-    let starts[3] = v(xdut.g1)[0] - gate_rail_v
-    let starts[4] = v(xdut.g2)[0] - gate_rail_v
-    let starts[5] = v(xdut.g3)[0] - gate_rail_v
-    let starts[6] = v(xdut.mdc)[0] - drain_rail_v
-    let starts[7] = v(xdut.xup.md)[0] - drain_rail_v
-    let starts[8] = v(xdut.mdm)[0] - drain_rail_v
-    let starts[9] = v(xdut.md1)[0] - drain_rail_v
-    let starts[10] = v(xdut.md2)[0] - drain_rail_v
-    let starts[11] = v(xdut.md3)[0] - drain_rail_v
-    let rail_start_mv = vecmax(abs(starts))*1000
-    echo "rail_start_mv = $&rail_start_mv"
-  end
-end
+* print how far the held nodes started from their rails
+let gate_rail_v = gate_level*v(vdd)[0]
+let drain_rail_v = drain_level*v(vdd)[0]
+let starts = vector(12)
+let starts[0] = v(xdut.gcol)[0] - gate_rail_v
+let starts[1] = v(xdut.gup)[0] - gate_rail_v
+let starts[2] = v(xdut.gdn)[0] - gate_rail_v
+let starts[3] = v(xdut.g1)[0] - gate_rail_v
+let starts[4] = v(xdut.g2)[0] - gate_rail_v
+let starts[5] = v(xdut.g3)[0] - gate_rail_v
+let starts[6] = v(xdut.mdc)[0] - drain_rail_v
+let starts[7] = v(xdut.xup.md)[0] - drain_rail_v
+let starts[8] = v(xdut.mdm)[0] - drain_rail_v
+let starts[9] = v(xdut.md1)[0] - drain_rail_v
+let starts[10] = v(xdut.md2)[0] - drain_rail_v
+let starts[11] = v(xdut.md3)[0] - drain_rail_v
+let rail_start_mv = vecmax(abs(starts))*1000
+echo "rail_start_mv = $&rail_start_mv"
 .endc
 .end
