@@ -88,17 +88,29 @@ benches: netlists layout model $(PYTHON_PACKAGES)
 pytest: $(PYTHON_PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off on every configuration
+# The whole sign-off on every configuration. The whole circuit's run takes most of the time and keeps
+# every core busy, so it runs in the background while the block configurations run one after another on
+# two cores, and its report is printed once it has ended, apart from theirs.
+WHOLE_CONFIG := signoff/guidor.toml
+BLOCK_CONFIGS := $(filter-out $(WHOLE_CONFIG),$(CONFIGS))
 signoff: netlists layout model $(PYTHON_PACKAGES)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@mkdir -p build/logs
 	@status=0; times=""; \
-	for config in $(CONFIGS); do \
+	echo "== signoff run $(WHOLE_CONFIG) started in the background, its report follows the blocks'"; \
+	whole_start=$$(date +%s); \
+	$(SIGNOFF) run $(WHOLE_CONFIG) > build/logs/signoff-whole.log 2>&1 & whole=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run $$config -j 2 || status=1; \
 	  seconds=$$(($$(date +%s) - start)); \
 	  times="$$times$$(printf '%-26s %4d min %2d s' $$config $$((seconds / 60)) $$((seconds % 60)))\n"; \
 	done; \
+	wait $$whole || status=1; \
+	seconds=$$(($$(date +%s) - whole_start)); \
+	times="$$times$$(printf '%-26s %4d min %2d s' $(WHOLE_CONFIG) $$((seconds / 60)) $$((seconds % 60)))\n"; \
+	echo "== signoff run $(WHOLE_CONFIG)"; cat build/logs/signoff-whole.log; \
 	echo "== time of each configuration"; printf "$$times"; \
 	exit $$status
 
