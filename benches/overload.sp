@@ -21,8 +21,8 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata overload_final.dat i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* run the overload and 14 us after the pin returns
-tran 5n 26u
+* run the overload and 14 us after the pin returns, with steps of at most 20 ns where nothing moves
+tran 5n 26u 0 20n
 let i_isnk20 = i(v.xfix.vm_isnk20)
 let i_isnk10 = i(v.xfix.vm_isnk10)
 let i_isnk5 = i(v.xfix.vm_isnk5)

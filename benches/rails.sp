@@ -40,7 +40,8 @@ save v(vdd) v(xdut.gcol) v(xdut.gup) v(xdut.gdn) v(xdut.g1) v(xdut.g2) v(xdut.g3
 save v(xdut.mdc) v(xdut.xup.md) v(xdut.mdm) v(xdut.md1) v(xdut.md2) v(xdut.md3)
 save i(v.xfix.vm_iref) i(v.xfix.vm_isrc20) i(v.xfix.vm_isnk20) i(v.xfix.vm_isnk10) i(v.xfix.vm_isnk5) i(v.xfix.vm_isnk2p5)
 
-tran 20n 40u
+* release the holds and run 40 us, with steps of at most 50 ns where nothing moves
+tran 20n 40u 0 50n
 
 * take the ratio error of every output at the end of the record
 let last = length(time) - 1

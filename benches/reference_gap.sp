@@ -4,9 +4,9 @@ GUIDOR restart after the reference is interrupted
 Vsupply supply 0 {vdd}
 Ben en_drv 0 V = V(vdd)
 
-* Take the bench's 20 uA back out of the reference node from 10 us to 20 us, which leaves the pin
+* Take the bench's 20 uA back out of the reference node from 2 us to 12 us, which leaves the pin
 * with no current while the cancel is on.
-Vgap gap 0 dc 0 pwl(0 0 10u 0 10.01u 1 20u 1 20.01u 0)
+Vgap gap 0 dc 0 pwl(0 0 2u 0 2.01u 1 12u 1 12.01u 0)
 Bref_cancel xfix.ref_net 0 I = 20u*V(gap)
 
 .control
@@ -23,8 +23,8 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata reference_gap_final.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* run the interruption and 25 us after the reference returns
-tran 10n 45u
+* run the interruption and 21 us after the reference returns, with steps of at most 50 ns where nothing moves
+tran 10n 33u 0 50n
 let i_iref = i(v.xfix.vm_iref)
 let i_isrc20 = i(v.xfix.vm_isrc20)
 let i_isnk20 = i(v.xfix.vm_isnk20)

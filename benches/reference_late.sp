@@ -6,9 +6,9 @@ Vramp ramp 0 dc 1 pwl(0 0 10u 1)
 Bsupply supply 0 V = {vdd}*V(ramp)
 Ben en_drv 0 V = V(vdd)
 
-* Take the bench's 20 uA back out of the reference node until 30 us, which leaves the pin with no
+* Take the bench's 20 uA back out of the reference node until 20 us, 10 us after VDD is up, which leaves the pin with no
 * current while the cancel is on.
-Vlate late 0 dc 0 pwl(0 1 30u 1 30.01u 0)
+Vlate late 0 dc 0 pwl(0 1 20u 1 20.01u 0)
 Bref_cancel xfix.ref_net 0 I = 20u*V(late)
 
 .control
@@ -25,8 +25,8 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata reference_late_final.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* run the ramp and 30 us after the reference arrives
-tran 10n 60u
+* run the ramp and 21 us after the reference arrives, with steps of at most 50 ns where nothing moves
+tran 10n 41u 0 50n
 let i_iref = i(v.xfix.vm_iref)
 let i_isrc20 = i(v.xfix.vm_isrc20)
 let i_isnk20 = i(v.xfix.vm_isnk20)

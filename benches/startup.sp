@@ -20,8 +20,8 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata startup_final.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* run the ramp and 30 us after it
-tran 10n 40u
+* run the ramp and 30 us after it, with steps of at most 50 ns where nothing moves
+tran 10n 40u 0 50n
 let vdd = v(vdd)
 let i_vdd = i(vm_vdd)
 let i_isrc20 = i(v.xfix.vm_isrc20)

@@ -23,8 +23,8 @@ let i_isnk5 = i(v.xfix.vm_isnk5)
 let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
 wrdata starve_final.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-* run the starve and 14 us after the pin returns
-tran 5n 26u
+* run the starve and 14 us after the pin returns, with steps of at most 20 ns where nothing moves
+tran 5n 26u 0 20n
 let i_isrc20 = i(v.xfix.vm_isrc20)
 let i_isnk20 = i(v.xfix.vm_isnk20)
 let i_isnk10 = i(v.xfix.vm_isnk10)

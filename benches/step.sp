@@ -28,8 +28,8 @@ foreach mode 0 1
   let i_isnk2p5 = i(v.xfix.vm_isnk2p5)
   wrdata step_final_{$mode}.dat i_isrc20 i_isnk20 i_isnk10 i_isnk5 i_isnk2p5
 
-  * run the step and 12 us after it
-  tran 5n 14u
+  * run the step and 12 us after it, with steps of at most 20 ns where nothing moves
+  tran 5n 14u 0 20n
   let i_isrc20 = i(v.xfix.vm_isrc20)
   let i_isnk20 = i(v.xfix.vm_isnk20)
   let i_isnk10 = i(v.xfix.vm_isnk10)

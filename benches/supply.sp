@@ -17,9 +17,10 @@ xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk 
 .control
 save v(vdd) i(vm_vdd)
 
-* average VDD current once every loop has settled
-tran 10n 40u
-meas tran idd avg i(vm_vdd) from=30u to=40u
+* average VDD current once every loop has settled, from 14 us after the 1 us ramp, with steps of
+* at most 50 ns where nothing moves
+tran 10n 20u 0 50n
+meas tran idd avg i(vm_vdd) from=15u to=20u
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 .endc

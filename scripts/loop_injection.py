@@ -51,7 +51,7 @@ HEADROOM = """  let branch = vector(4)
   let branch[3] = v(xdut.{instance}.on)
   let headroom_{name} = vecmin(branch)"""
 INJECT = """  alter @v.xdut.{instance}.vinject[acmag] = 1
-  ac dec 40 100 1g
+  ac dec 20 100 1g
   let t = -v(xdut.{instance}.fed_back)/v(xdut.{instance}.inject)
   let t_re = real(t)
   let t_im = imag(t)

@@ -108,7 +108,7 @@ def normalised(table, finals, output):
 def startup(spec, out):
     figure, axes = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
     for axis, bench, title in ((axes[0], "startup", "VDD ramped over 10 us, EN tied to VDD"),
-                               (axes[1], "enable", "EN low from 5 us to 25 us")):
+                               (axes[1], "enable", "EN low from 2 us to 12 us")):
         run = folder(spec, bench, "tt")
         table = wrdata.read(run / f"{bench}_event.dat")
         finals = wrdata.read(run / f"{bench}_final.dat")
