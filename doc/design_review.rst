@@ -252,3 +252,19 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        block configurations and drain_offset in the guidor configuration,
        at tt, slow and fast; the planted fault div2_gate_on_tail in the
        gd_div2 configuration, which must fail div2_drain_offset
+   * - A-4
+     - The README's two commands failed on a fresh Debian 13 machine.
+       ``make`` installed the pinned packages with the system's ``python3
+       -m pip``, which Debian's Python refuses outside a virtual environment
+       (externally managed environment). CI passed only because another
+       Python came first on PATH.
+     - blocks set-up
+     - ``make`` creates a virtual environment in ``build/venv`` with
+       ``python3 -m venv``, installs ``requirements.txt`` into it, and runs
+       every script, layout script and test through it. Where make calls
+       signoff it puts ``build/venv/bin`` first on PATH, so the testbenches'
+       scripts and the faults' builds run in it too. ``.ci/run`` installs
+       python3 and python3-venv with apt.
+     - ``make`` and ``.ci/run`` from a clean clone with
+       PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME; the README
+       names the runs
