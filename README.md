@@ -32,7 +32,7 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series (an effective lengt
 
 ## Results
 
-Every figure below was made by `signoff run --release` on 2026-12-25, on signoff/guidor.toml for the whole circuit and the model, and on the eight block configurations for the drawn cells. In the whole-circuit runs every leaf is its drawn and extracted layout (capacitance only). The wiring between the blocks is not drawn, so `spice/guidor.sp` loads those nets with estimated capacitors. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
+Every figure below was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run` on a clean clone, which calls `make test` and so `signoff run` on signoff/guidor.toml for the whole circuit and the model and on the eight block configurations for the drawn cells), unless a paragraph names another run. In the whole-circuit runs every leaf is its drawn and extracted layout (capacitance only). The wiring between the blocks is not drawn, so `spice/guidor.sp` loads those nets with estimated capacitors, and the loops and noise testbenches put three times the estimate on every mirror drain. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every figure below was made by `signoff run --release` on 2026-12-25, on signoff
 | Ratio error of the 2.5 uA output at 125 C | at most 0.05% | 0.00031% | fast, 3.6 V | extracted | met |
 | Output current change across the window | at most 0.02%/V | 0.000087%/V | fast, 3.6 V | extracted | met |
 | Ratio error sigma of the 2.5 uA output, 30 fixed-seed samples | at most 0.5% | 0.21% | tt | extracted | met |
-| Phase margin of each loop with its load | at least 50 deg | 77.8 deg | fast | extracted | met |
-| Start-up after a 10 us VDD ramp, after EN returns high, and after the reference arrives or returns | at most 20 us | 4.84 us | slow | extracted | met |
+| Phase margin of each loop with its load, every mirror drain at three times its estimated wire | at least 50 deg | 84.2 deg | fast | extracted | met |
+| Start-up after a 10 us VDD ramp, from VDD reaching 2.7 V | at most 20 us | 0 us | every corner | extracted | met |
 | Supply current at tt | at most 400 uA | 134 uA | tt | extracted | met |
 | Baseline cascode mirror error over GUIDOR's | at least 1 | 17.5 | fast, 2.7 V | extracted | met |
 | Model against transistors on ratio error, on points that the fit did not use | within 0.02% | 0.00016% | tt | model and transistors | met |
@@ -50,12 +50,16 @@ Every figure below was made by `signoff run --release` on 2026-12-25, on signoff
 | Model's compliance edges against the transistors' (project row) | within 20 mV | 3.2 mV | slow | model and transistors | met |
 | Margin of the model's edges outside the window (project row) | at least 0 mV | 561 mV | slow | model | met |
 | Stretch: systematic ratio error | at most 0.01% | 0.00051% | fast, 3.6 V | extracted | met |
-| Stretch: settling after a 1 V output step | at most 2 us | 0.10 us | fast | extracted | met |
+| Stretch: settling after a 1 V output step | at most 2 us | 0.092 us | fast | extracted | met |
+| Restart after EN returns high (project row) | at most 20 us | 3.49 us | fast | extracted | met |
+| Start-up with the reference arriving 10 us after VDD is up (project row) | at most 20 us | 5.17 us | slow | extracted | met |
+| Restart after a 10 us interruption of the reference (project row) | at most 20 us | 4.40 us | fast | extracted | met |
+| Largest distance of any mirror drain from its loop's reference, whole window, both supply ends (project row) | at most 1 mV | 0.384 mV | fast, 3.6 V | extracted | met |
 | Recovery from every amplifier output and mirror drain at a rail (project row) | at most 0.05% | 0.00051% | fast | extracted | met |
 | Distance of each held node from its rail as the recovery cases start (project row) | at most 50 mV | 1.8 mV | fast | extracted | met |
-| VDD current with EN low (project row) | at most 1 uA | 0.013 uA | fast | extracted | met |
-| Output pin current with EN low (project row) | at most 10 nA | 2.3 nA | fast | extracted | met |
-| Rms noise of each output, 1 Hz to 10 MHz, as a share of its current (project row) | at most 0.1% | 0.094% | fast | extracted | met |
+| VDD current with EN low, from 5 us after EN falls (project row) | at most 1 uA | 0.017 uA | fast | extracted | met |
+| Output pin current with EN low (project row) | at most 10 nA | 2.5 nA | fast | extracted | met |
+| Rms noise of each output, 1 Hz to 10 MHz, as a share of its current, every mirror drain at three times its estimated wire (project row) | at most 0.1% | 0.091% | fast | extracted | met |
 | Supply rejection of each output at 1 kHz (project row) | at most 0.01%/V | 0.0044%/V | fast | extracted | met |
 
 The block configurations hold each drawn cell alone, extracted, in a testbench of its own, with the locked rows of gd_up and gd_div1 and one project row for each other cell:
@@ -70,8 +74,9 @@ The block configurations hold each drawn cell alone, extracted, in a testbench o
 | gd_div2: ISNK5 against a quarter of eight bench units (project row) | at most 0.05% | 0.00030% | fast, 3.6 V |
 | gd_div3: ISNK2P5 against an eighth of eight bench units (project row) | at most 0.05% | 0.00032% | fast, 3.6 V |
 | gd_start: every output within reach of its rail, EN high and low (project row) | at most 50 mV | 12.2 mV | slow |
+| Every loop cell: its mirror drain's largest distance from VGN (VCOL in gd_up), whole window, both supply ends (project rows) | at most 1 mV | 0.381 mV (gd_up), 0.224 mV (gd_ref), 0.216 mV (each sunk cell) | fast, 3.6 V |
 
-The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, and tie strips left out of gd_array fail its LU.b row. Both circuit faults are slips in gd_down's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, when `signoff/pending` was empty. It now holds the project's own isolation rows (the step testbench's four events, the starved pin's sourced current and the catch leakage), which are beyond the specification and unmet, because the catch path that met most of them (commit 2930731) was taken out again until its detector has hysteresis; the design notes give its figures and the reason.
+The planted faults are caught: a shorted protection device in gd_down fails the current-change row at fast, a protection device drawn a tenth as wide pulls the model's fitted edge into the window, gd_div2's series gate wired to its amplifier's tail node fails gd_div2's mirror drain row (while its ratio row still passes at tt and slow), and tie strips left out of gd_array fail its LU.b row. The circuit faults are slips in a cell's schematic and its layout alike. `signoff run --release` gave SIGNOFF PASS on guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start on 2026-12-25, when `signoff/pending` was empty. In the CI run of commit 35a8755 every block configuration gave SIGNOFF PASS, and guidor gave SIGNOFF OPEN, with every row of the specification met and open only on the rows in `signoff/pending`. Those are the project's own isolation rows (the load-switching and starved-pin events, the starved pin's sourced current and the catch leakage), which are beyond the specification and unmet, because the catch path that met most of them (commit 2930731) was taken out again until its detector has hysteresis; the design notes give its figures and the reason.
 
 ### Drawn cells
 
@@ -85,7 +90,7 @@ Each cell is drawn by one script in `layout/` with the kit's PCells. The four su
 | gd_down | 3091 um2 | 142 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_div1 | 2889 um2 | 131 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_div2 | 2848 um2 | 124 fF | 0 errors | match | 13.2 um | 0 violations | | |
-| gd_div3 | 2848 um2 | 121 fF | 0 errors | match | 13.2 um | 0 violations | | |
+| gd_div3 | 5156 um2 | 128 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_start | 443 um2 | 24 fF | 0 errors | match | 6.1 um | 0 violations | | |
 
 DRC and LVS are the kit's decks as signoff runs them. LU.b is at most 20 um everywhere. The last four columns come from `layout/rules.py`, the project's own measure of LU.b and of the wide-line spacing rules of the SG13G2 Layout Rules (sections 5.16, 5.17, 5.25 and 7.2.2), and of the array. The VSS drop is computed from the drawn metal of gd_array with the sheet and via resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), at 2.5 uA in each of the 31 active units, because the extraction is capacitance only. The centroid offset is the largest distance in x or y between MNR's centroid and any other group's, from the drawn gate positions. About 2.4 pF of gd_array's wiring figure is the gates' own area, which Magic's extraction counts as poly over substrate on top of the device model's gate capacitance, so the extracted runs see VGN slower than it is. The pictures are `doc/*_layout.png`, written by `make pictures`.
@@ -110,23 +115,25 @@ The pin therefore carries 3.0% to 5.7% less than 20 uA, and every output is that
 
 ### Noise and supply rejection
 
-The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise). The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 2.0 nA (0.085%) at tt and 2.2 nA (0.094%) at fast. Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.66%/V to 4.5%/V at 1 MHz. Both come from the protection gates, which sit at VDD. The gate capacitance of each protection NMOS couples supply ripple into its sunk pin, and the column's protection device loads the up mirror's diode node, which MPM copies into ISRC20. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding VPROT at a quiet level cut the sunk outputs' figures at 1 MHz by 8 to 35 times and halved ISRC20's. The datasheet gives the figures for each output.
+The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise), with every mirror drain's wire at three times its estimate. The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 1.97 nA (0.082%) at tt and 2.15 nA (0.091%) at fast. It is mostly MH3's own channel noise, and the design notes (section Loop gain and the 2.5 uA output's noise) give the runs that showed it. From 10 MHz to 100 MHz, which no row holds, each output carries a further 0.091% (ISRC20, slow) to 0.34% (ISNK2P5, fast). Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.42%/V to 4.5%/V at 1 MHz. Both come from the protection gates, which sit at VDD. The gate capacitance of each protection NMOS couples supply ripple into its sunk pin, and the column's protection device loads the up mirror's diode node, which MPM copies into ISRC20. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding VPROT at a quiet level cut the sunk outputs' figures at 1 MHz by 8 to 35 times and halved ISRC20's. The datasheet gives the figures for each output.
 
 ### Disturbance between outputs
 
-The step testbench opens one sunk output's load switch for 5 us, starves one sunk output, and overloads the sourced one. It judges the other outputs against the DC solution.
+Each event has a testbench of its own: sink_switch opens one sunk output's load switch for 5 us, starve and short pull one sunk output's bench voltage to 0 V through 1 kOhm and through a near short, and overload and source_switch hold the sourced output at VDD or open its switch. Each judges the other outputs against the DC solution.
 
 | Event | Other outputs, worst excursion (tt, slow, fast) | Settling to 0.1% after the event ends (tt, slow, fast) |
 |---|---|---|
 | ISNK20's switch opens for 5 us and recloses | 31%, 24%, 29% | 2.8 us, 2.6 us, 3.2 us |
-| ISNK10's bench voltage pulled from mid-window to 0 V for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
-| ISRC20's bench voltage pulled to VDD for 10 us and back | 0.046%, 0.037%, 0.043% | inside 0.1% throughout |
+| ISNK10's bench voltage pulled from mid-window to 0 V through 1 kOhm for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
+| The same through a near short | 29%, 27%, 30% | 2.4 us, 2.3 us, 2.8 us |
+| ISRC20's bench voltage pulled to VDD for 10 us and back | 0.032%, 0.026%, 0.033% | inside 0.1% throughout |
+| ISRC20's switch opens for 5 us and recloses | 0.078%, 0.083%, 0.067% | inside 0.1% throughout |
 
-The figures are `switch_excursion_pct`, `reclose_settle_us`, `starve_excursion_pct`, `starve_settle_us`, `source_overload_excursion_pct` and `source_overload_settle_us` of the step testbench in the same sign-off run. Both sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench and a drawn cut (commit 2930731) that was taken out again because its detector has no hysteresis, so neither is in the product. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
+They are the `*_excursion_pct` and `*_settle_us` figures of those testbenches in the same sign-off run. The sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench and a drawn cut (commit 2930731) that was taken out again because its detector has no hysteresis, so neither is in the product. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
 
 ### Operating modes
 
-With EN high, the circuit starts by itself after the VDD ramp and needs no kick. If the reference is absent while VDD comes up and arrives at 30 us, every output is within 0.5% of its final value 4.5 us later at tt (4.8 us at slow, 4.1 us at fast). After the reference is interrupted for 10 us, the outputs are back within 0.5% in 3.8 us at tt (3.5 us at slow, 4.4 us at fast). These are the startup testbench's `reference_late_settle_us` and `reference_gap_settle_us`, judged by the start-up row as well.
+With EN high, the circuit starts by itself after the VDD ramp and needs no kick. If the reference is absent while VDD comes up and arrives at 20 us, 10 us after VDD is up, every output is within 0.5% of its final value 4.8 us later at tt (5.2 us at slow, 3.9 us at fast). After the reference is interrupted for 10 us, the outputs are back within 0.5% in 3.8 us at tt (3.4 us at slow, 4.4 us at fast). These are the reference_late and reference_gap testbenches, held by the project rows reference_late_start and reference_gap_restart.
 
 ## Ports
 
@@ -153,13 +160,14 @@ You need these on the machine:
 | KLayout | Draws the cells and writes the layout pictures |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Device models, xschem symbols and KLayout PCells |
 | OpenVAF | Compiles the Verilog-A model |
-| Python 3 with pip | Measurement scripts, plots and their tests. `make` installs the packages that they import (numpy, klayout, matplotlib, pytest) from `requirements.txt`, pinned |
+| Python 3 and its venv module | Measurement and layout scripts, plots and their tests. `make` creates a virtual environment in `build/venv` with `python3 -m venv` and installs into it, from `requirements.txt` and pinned, the packages that they import (numpy, klayout, matplotlib, pytest) and psutil, which the kit's PCell library looks for. On Debian 13 these are the packages python3 and python3-venv |
 | rsvg-convert | Only for `make schematic-pictures` (Debian's librsvg2-bin) |
 
 ## Commands
 
 ```
 make            # install the Python packages, netlist and draw every cell, run every testbench once at tt
+make packages   # only the virtual environment build/venv with the pinned Python packages
 make test       # the measurement tests, then signoff run on each configuration in signoff/
 make pictures   # the layout pictures in doc/
 make schematic-pictures   # the schematic pictures in doc/schematics/
@@ -167,11 +175,15 @@ make plots      # the datasheet's curves in doc/plots/ from the last sign-off ru
 make model-map  # the model over supply and temperature, recorded in runs/model_map.txt
 ```
 
-`make` runs its testbenches together on the machine's cores (`JOBS`, by default every core), and prints each testbench's figures on one line of its own. `.ci/run` installs make, checks the tools, and calls `make test`.
+`make` runs its testbenches together on the machine's cores (`JOBS`, by default every core), and prints each testbench's figures on one line of its own. Each start-up and output event has a testbench of its own, so that the long transients run side by side. Every Python script, layout script and test runs in `build/venv`. Debian's own Python refuses pip outside a virtual environment, so nothing is installed into it. The testbenches' scripts call `python3` by name, and make puts `build/venv/bin` first on PATH where it calls signoff, so they run in the same environment. `make test` ends with a table of the time that each configuration's sign-off took.
 
-`make crossings` runs the ratio, loops and startup testbenches at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner), with every leaf extracted. It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`. Its run of 2026-12-25 met all 54 rows at the six corners, with a worst ratio error of 0.00051% (the fast, hot corner, at the 3.6 V end of its supply sweep), a worst phase margin of 77.3 deg (fast process cold) and a worst start-up of 4.80 us (slow process with fast passives).
+`.ci/run` installs make, python3, python3-venv and ca-certificates with apt, checks the tools, and calls `make test`. It needs no standard input and no files in HOME, and it runs with the system Python alone on PATH.
 
-`make loop-injection` cross-checks the loops testbench, which breaks each loop with 1 F on its mirror drain, against a voltage injected in series with the amplifier's input gate, on the up loop and the 2.5 uA loop at slow with the schematic netlists. It records both in `runs/loop_injection.txt`. Its run of 2026-12-25, with the units in gd_array, gave 87.0 deg (up) and 85.6 deg (2.5 uA) by injection against the testbench's 79.1 deg and 84.1 deg, so the testbench reads low, on the safe side.
+`make` from a fresh clone took 2 min 39 s (14 min 51 s of CPU) and `.ci/run` on a clean clone 20 min 6 s, both on 8 cores on 2026-12-26 with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (`make` at commit a58de48, `.ci/run` at commit 35a8755). `make` ends with an error, because the isolation rows in `signoff/pending` miss at tt. In the CI run the whole circuit's sign-off took 18 min 55 s, and the eight block configurations ran beside it, gd_array in 9 min 27 s (it redraws its layout for its planted fault) and the other seven in 3 min 10 s together.
+
+`make crossings` runs the ratio, loops and start-up testbenches (startup, enable, reference_late and reference_gap) at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner), with every leaf extracted. It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`. Its run of 2026-12-25, made while one startup testbench still held all four start-up events, met all 54 rows at the six corners, with a worst ratio error of 0.00051% (the fast, hot corner, at the 3.6 V end of its supply sweep), a worst phase margin of 77.3 deg (fast process cold) and a worst start-up of 4.80 us (slow process with fast passives).
+
+`make loop-injection` runs the voltage injection of the loops testbench on the up loop and the 2.5 uA loop at fast with every leaf extracted, once with the mirror drains' wire at its estimate and once at three times it, and the transfer from MH3's drain current to the ISNK2P5 pin against frequency. It is not part of CI, and it records what it printed, failures too, in `runs/loop_injection.txt`. Its run of 2026-12-26, with gd_div3's 4.5 pF capacitor, gave the 2.5 uA loop 88.0 deg at 0.44 MHz (87.7 deg with three times the wire) and the up loop 86.3 deg at 1.25 MHz, and a transfer that peaks at 1.010 (1.015). The same target run with the earlier 1.5 pF capacitor is kept in `runs/loop_injection_cc_1p5pf.txt` (84.2 deg at 1.27 MHz, peak 1.030); the design notes (section Loop gain and the 2.5 uA output's noise) give what the two runs show. Both runs took the loop gain at 40 points a decade; the loops testbench now takes 20.
 
 ## Repository
 
@@ -192,4 +204,4 @@ make model-map  # the model over supply and temperature, recorded in runs/model_
 
 ## Sign-off
 
-GUIDOR is signed off with every leaf drawn. The release run of `signoff run --release` on every configuration in `signoff/` on 2026-12-25 ended in SIGNOFF PASS for guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start, and only a last line of SIGNOFF PASS counts as signed off.
+GUIDOR is signed off with every leaf drawn, and only a last line of SIGNOFF PASS counts as signed off. The release run of `signoff run --release` on every configuration in `signoff/` on 2026-12-25 ended in SIGNOFF PASS for guidor, gd_array, gd_up, gd_ref, gd_down, gd_div1, gd_div2, gd_div3 and gd_start. In the CI run of commit 35a8755 every block configuration ended in SIGNOFF PASS, and guidor in SIGNOFF OPEN on the project's isolation rows in `signoff/pending` alone, which `.ci/run` prints; every row of the specification was met.

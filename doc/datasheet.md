@@ -9,10 +9,10 @@ Each mirror device in GUIDOR works at exactly the drain voltage of its diode-con
 - Ratio error of every output at most 0.00051% over the window, the corners and both supply ends (transistors, every cell drawn and extracted)
 - Output current change across the window at most 0.00009%/V
 - Ratio error sigma of the 2.5 uA output 0.21% from mismatch, untrimmed
-- Phase margin of every loop 78 deg or more with its load
-- Start-up within 4.9 us of VDD reaching 2.7 V, of EN returning high or of a late reference arriving
-- 134 uA from VDD at 3.3 V and 27 C, 0.013 uA or less with EN low
-- Output noise 0.094% rms or less from 1 Hz to 10 MHz
+- Phase margin of every loop 84 deg or more with its load and three times the estimated wire on every mirror drain
+- Every output settled before VDD reaches 2.7 V in a 10 us ramp, and within 5.2 us of EN returning high or of a late reference arriving
+- 134 uA from VDD at 3.3 V and 27 C, 0.017 uA or less with EN low
+- Output noise 0.091% rms or less from 1 Hz to 10 MHz
 - sg13_hv devices only, cap_cmim compensation, no trim and no clock
 
 ## Block diagram
@@ -66,7 +66,7 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The 31 units sit i
 
 ## Electrical characteristics
 
-Every figure in this section was made by `signoff run --release signoff/guidor.toml` on 2026-12-25, which gave SIGNOFF PASS. That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
+Every figure in this section was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run`, whose `make test` runs `signoff run signoff/guidor.toml`), which met every row of the specification and ended SIGNOFF OPEN on the project's isolation rows alone (see Load switching and a starved output). That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells, three times the estimate on every mirror drain in the loops and noise testbenches. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
@@ -83,26 +83,40 @@ Every figure in this section was made by `signoff run --release signoff/guidor.t
 | Ratio error sigma, ISNK2P5 | tt, mid-window, 30 mismatch samples | | 0.212 | | % |
 | IREF pin voltage | 20 uA source with 1 MOhm | 0.677 | 0.795 | 0.884 | V |
 | Current reaching the IREF pin | 20 uA source with 1 MOhm | 18.86 | 19.21 | 19.39 | uA |
-| Phase margin of each loop | window ends and middle | 77.8 | | 84.0 | deg |
-| Unity-gain frequency of each loop | | 1.09 | | 1.50 | MHz |
-| DC loop gain | | 67.6 | | 80.9 | dB |
-| Start-up during a 10 us VDD ramp, to 0.5% | time from the ramp's start | 6.2 | 6.5 | 8.6 | us |
-| Restart after EN returns high, to 0.5% | | 2.97 | 3.12 | 3.47 | us |
-| Settling after a 1 V output step, to 0.1% | | 0.040 | 0.078 | 0.102 | us |
+| Phase margin of each loop | window ends and middle, voltage injected at the amplifier's input gate | 84.2 | | 88.0 | deg |
+| Unity-gain frequency of each loop | | 0.43 | | 1.50 | MHz |
+| DC loop gain | | 67.7 | | 81.0 | dB |
+| Mirror drain against its loop's reference, every loop | whole window, 2.7 V and 3.6 V | 0.0008 | 0.23 | 0.38 | mV |
+| Start-up during a 10 us VDD ramp, to 0.5% | time from VDD reaching 2.7 V | 0 | 0 | 0 | us |
+| Restart after EN returns high, to 0.5% | | 3.04 | 3.15 | 3.49 | us |
+| Start-up with the reference arriving 10 us after VDD, to 0.5% | time from its arrival | 3.87 | 4.84 | 5.17 | us |
+| Restart after a 10 us interruption of the reference, to 0.5% | time from its return | 3.45 | 3.76 | 4.40 | us |
+| Settling after a 1 V output step, to 0.1% | | 0.052 | 0.082 | 0.092 | us |
 | Supply current | tt, 3.3 V, 27 C only | | 134 | | uA |
-| VDD current with EN low | | 0.0020 | 0.0027 | 0.013 | uA |
-| Output pin current with EN low | | | 0.0012 | 2.3 | nA |
-| Output noise, ISNK2P5 (the worst), 1 Hz to 10 MHz | mid-window | 1.84 | 2.03 | 2.23 | nA rms |
-| Output noise as a share of the current, every output | mid-window | 0.025 | | 0.094 | % rms |
+| VDD current with EN low | from 5 us after EN falls | 0.0040 | 0.0054 | 0.017 | uA |
+| Output pin current with EN low | | 0.0002 | 0.0010 | 2.5 | nA |
+| Output noise, ISNK2P5 (the worst), 1 Hz to 10 MHz | mid-window | 1.79 | 1.97 | 2.15 | nA rms |
+| Output noise as a share of the current, every output, 1 Hz to 10 MHz | mid-window | 0.026 | | 0.091 | % rms |
+| Output noise as a share of the current, every output, 10 MHz to 100 MHz | mid-window | 0.091 | | 0.34 | % rms |
 | Supply rejection at 1 kHz, every output | mid-window | 0.0006 | | 0.0044 | %/V |
-| Supply rejection at 1 MHz, every output | mid-window | 0.66 | | 4.5 | %/V |
+| Supply rejection at 1 MHz, every output | mid-window | 0.42 | | 4.5 | %/V |
 | Worst error of a plain cascode mirror of the same devices over GUIDOR's | same sweep, 2.7 V and 3.6 V | 17.5 | | 12874 | x |
 
 The supply current was simulated at tt only, because the specification states it there. The mismatch samples use fixed seeds at tt, so each sigma is an estimate from 30 samples, which scatters by about 13%. The model bench in the same run gave a largest difference of 0.00016% in ratio error between the Verilog-A model and the transistors at tt, and of 0.0067% in any output's current at any corner, on points that the fit did not use, and compliance edges within 3.2 mV of the transistors' at every corner. VDD reaches 2.7 V at 7.5 us (fast), 8.2 us (tt) and 10.0 us (slow) into the ramp, so every output is within 0.5% before VDD reaches 2.7 V, and the start-up row reads 0 us.
 
+The noise testbench also prints each output's rms noise from 10 MHz to 100 MHz, which no row holds. It is larger than the band below 10 MHz, because the mirror's own channel noise reaches the pin above the loops' crossover (see the design notes, section Loop gain and the 2.5 uA output's noise). A consumer that integrates its bias over less than about 50 ns sees it.
+
+| Output | 1 Hz to 10 MHz (tt, slow, fast) | 10 MHz to 100 MHz (tt, slow, fast) |
+|---|---|---|
+| ISRC20 | 0.044, 0.041, 0.045 % rms | 0.097, 0.091, 0.103 % rms |
+| ISNK20 | 0.029, 0.026, 0.032 % rms | 0.118, 0.110, 0.127 % rms |
+| ISNK10 | 0.041, 0.037, 0.046 % rms | 0.166, 0.154, 0.180 % rms |
+| ISNK5 | 0.059, 0.053, 0.066 % rms | 0.236, 0.217, 0.254 % rms |
+| ISNK2P5 | 0.082, 0.074, 0.091 % rms | 0.315, 0.291, 0.340 % rms |
+
 ## Typical performance curves
 
-Each curve below was drawn by `make plots` (`scripts/plots.py`) from the folders of the same sign-off run, except the model map, which comes from `make model-map` (`runs/model_map.txt`).
+Each curve below was drawn by `make plots` (`scripts/plots.py`) from the folders of the same CI run, except the model map, which comes from `make model-map` (`runs/model_map.txt`).
 
 ![Ratio error against bench voltage](plots/ratio_error.png)
 
@@ -118,15 +132,19 @@ Ratio error of ISNK2P5 over 30 fixed-seed mismatch samples at tt, mid-window. Tr
 
 ![Loop gain](plots/loop_gain.png)
 
-Loop gain of each of the six loops at tt, mid-window. Transistors, every cell extracted, loops testbench (each loop broken for AC at its mirror drain).
+Loop gain of each of the six loops at tt, mid-window, with three times the estimated wire on every mirror drain. Transistors, every cell extracted, loops testbench (a voltage injected in series with each amplifier's input gate, so that the loop keeps its mirror drain's load).
 
 ![Start-up](plots/startup.png)
 
-Every output against its DC value at tt after the VDD ramp and after EN returns high. Transistors, every cell extracted, startup testbench.
+Every output against its DC value at tt after the VDD ramp, and with EN low from 2 us to 12 us. Transistors, every cell extracted, startup and enable testbenches.
 
 ![Step and reclosure](plots/step.png)
 
-Every output after a 1 V step of every bench voltage, and the other outputs while ISNK20's load switch opens for 5 us, at tt. Transistors, every cell extracted, step testbench.
+Every output after a 1 V step of every bench voltage at 2 us, at tt. Transistors, every cell extracted, step testbench.
+
+![Load switching and a starved output](plots/isolation.png)
+
+The other outputs as ISNK20's load switch opens at 2 us and recloses at 7 us, and as ISNK10's bench voltage falls to 0 V through 1 kOhm at 2 us and returns at 12 us, at tt, slow and fast. Transistors, every cell extracted, sink_switch and starve testbenches.
 
 ![Model map](plots/model_map.png)
 
@@ -134,15 +152,15 @@ Worst ratio error in the window against temperature, from the Verilog-A model fi
 
 ## Operating modes
 
-The figures in this section and in the application notes come from the same `signoff run --release signoff/guidor.toml` of 2026-12-25 as the electrical characteristics (its startup, ratio, step, noise and model testbenches), except where a paragraph names another run.
+The figures in this section and in the application notes come from the same CI run of commit 35a8755 as the electrical characteristics (its start-up, restart, ratio, event, noise and model testbenches), except where a paragraph names another run.
 
 **Enabled.** With EN high every loop runs and the outputs follow I(IREF). GUIDOR starts by itself after the VDD ramp and needs no kick, because no loop has a dead or latched state while the reference is present.
 
-**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.3 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.013 uA or less.
+**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.5 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.017 uA or less from 5 us after EN falls.
 
-**Start-up and restart.** During a 10 us VDD ramp the outputs are within 0.5% of their final values 6.2 us to 8.6 us after the ramp starts, before VDD reaches 2.7 V. After EN returns high they are within 0.5% in 3.5 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
+**Start-up and restart.** During a 10 us VDD ramp the outputs are within 0.5% of their final values before VDD reaches 2.7 V at every corner. After EN returns high they are within 0.5% in 3.5 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
 
-**Reference late or interrupted.** If VDD comes up with EN high and no reference, and the reference arrives at 30 us, the outputs are within 0.5% 4.5 us later at tt (4.1 us to 4.8 us over the corners). After a 10 us interruption of the reference they are within 0.5% 3.5 us to 4.4 us after it returns.
+**Reference late or interrupted.** If VDD comes up with EN high and no reference, and the reference arrives at 20 us, 10 us after VDD is up, the outputs are within 0.5% 4.8 us later at tt (3.9 us to 5.2 us over the corners). After a 10 us interruption of the reference they are within 0.5% 3.4 us to 4.4 us after it returns.
 
 ## Application notes
 
@@ -162,17 +180,19 @@ The figures in this section and in the application notes come from the same `sig
 |---|---|---|
 | ISNK20's switch opens for 5 us and recloses | 31%, 24%, 29% | 2.8 us, 2.6 us, 3.2 us |
 | ISNK10's pin pulled from mid-window to 0 V for 10 us and back | 26%, 21%, 28% | 2.4 us, 2.3 us, 2.8 us |
-| ISRC20's pin pulled to VDD for 10 us and back | 0.046%, 0.037%, 0.043% | inside 0.1% throughout |
+| ISNK10's pin pulled to 0 V through a near short for 10 us and back | 29%, 27%, 30% | 2.4 us, 2.3 us, 2.8 us |
+| ISRC20's pin pulled to VDD for 10 us and back | 0.032%, 0.026%, 0.033% | inside 0.1% throughout |
+| ISRC20's switch opens for 5 us and recloses | 0.078%, 0.083%, 0.067% | inside 0.1% throughout |
 
-These figures come from the step testbench in the same sign-off run. A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 31% of disturbance for up to about 3.2 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
+These figures come from the sink_switch, starve, short, overload and source_switch testbenches in the same run, and the curves above show the first two. A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 31% of disturbance for up to about 3.2 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
 
-**Supply ripple.** Each output's current change per volt of VDD rises at 20 dB a decade, which marks a capacitive path, from 1 kHz to 1 MHz. The noise testbench of the same sign-off run gives, at mid-window:
+**Supply ripple.** Each output's current change per volt of VDD rises at 20 dB a decade, which marks a capacitive path, from 1 kHz to 1 MHz. The noise testbench of the same run gives, at mid-window:
 
 | Output | At 1 kHz (tt, slow, fast) | At 1 MHz (tt, slow, fast) |
 |---|---|---|
 | ISRC20 | 0.0018, 0.0019, 0.0028 %/V | 1.8, 1.9, 1.8 %/V |
 | ISNK20 | 0.0012, 0.0011, 0.0044 %/V | 1.3, 1.0, 4.5 %/V |
-| ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.66, 1.3, 4.2 %/V |
+| ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.42, 1.7, 4.1 %/V |
 
 ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gates, which sit at VDD while GUIDOR is enabled. The gate capacitance of each sunk output's protection NMOS couples supply ripple into its pin, and because every protection device is sized with its output current, the sunk outputs show nearly equal shares at fast. ISRC20 takes its share through the column's protection device, which loads the up mirror's diode node, and MPM copies that load into the output. ISRC20 is therefore 1.3 times ISNK20 at 1 MHz at tt, 1.8 times at slow and 0.4 times at fast. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding the protection gates at a quiet level cut the sunk outputs' share at 1 MHz by 8 to 35 times and halved ISRC20's. Keep VDD ripple above 100 kHz low, or filter VDD, where a consumer needs its bias quiet at those frequencies.
 
@@ -180,7 +200,7 @@ ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gate
 
 ## Layout
 
-Every cell is drawn with the kit's PCells by one short script, and passes the kit's DRC and LVS. These figures are from `signoff run --release` on the eight block configurations on 2026-12-25, all SIGNOFF PASS.
+Every cell is drawn with the kit's PCells by one short script, and passes the kit's DRC and LVS. These figures are from the eight block configurations in the CI run of commit 35a8755, all SIGNOFF PASS.
 
 | Cell | Area | DRC | LVS |
 |---|---|---|---|
@@ -190,7 +210,7 @@ Every cell is drawn with the kit's PCells by one short script, and passes the ki
 | gd_down | 3091 um2 | 0 errors | match |
 | gd_div1 | 2889 um2 | 0 errors | match |
 | gd_div2 | 2848 um2 | 0 errors | match |
-| gd_div3 | 2848 um2 | 0 errors | match |
+| gd_div3 | 5156 um2 | 0 errors | match |
 | gd_start | 443 um2 | 0 errors | match |
 
 In gd_array the 31 units form a 5 by 7 common centroid, with MH3 at the centre and every group in point-symmetric pairs, so every group's centroid lies on MNR's. A dummy unit stands at each end of every row and a row of dummy devices above and below the array. The VSS return is a TopMetal1 mesh with a via stack at every unit, and it joins VSS at one point. The largest VSS drop between two active units, computed from the drawn metal and the SG13G2 Process Specification's sheet and via resistances, is 0.65 uV at 2.5 uA a unit. In gd_up MPR and MPM are four units each in ABBA over BAAB, and MPS sits in its own n-well tied to its source. In every loop cell the amplifier's matched pairs sit side by side in the same orientation.
