@@ -22,7 +22,7 @@ SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 .DELETE_ON_ERROR:
 
 BENCHES := ratio match loops startup enable reference_late reference_gap supply baseline \
-  step sink_switch starve short overload source_switch rails noise catch_leak
+  step sink_switch starve short park overload source_switch rails noise catch_leak
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
