@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/gd_*.sch))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start
+DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start gd_isolate
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/rules.py layout/picture.py,$(wildcard layout/*.py))
 JOBS ?= $(shell nproc)

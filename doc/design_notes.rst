@@ -795,6 +795,24 @@ are in commit 2930731. The step testbench's new events, the catch_leak
 testbench and their rows stay in the project and are listed in
 signoff/pending.
 
+Isolation cell layout
+---------------------
+
+CGS's bottom plate left open
+  The first gd_isolate layout failed LVS with one cap_cmim bottom plate on
+  a net of its own. The VSS track under the NMOS row ended at MPK's source
+  strip, short of the via stack that takes CGS's bottom plate down to it.
+  The track now runs on to the stack.
+
+ISNK beside the arm buffers' output
+  In the first layout ISNK's gate track over the PMOS row ran for 20 um
+  beside the track of AB, which switches on every arming edge, and the
+  extracted netlist gave 2.19 fF between them. The PMOS gate tracks were
+  reordered so that ISNK runs beside the decoupled VBL track and the VDD
+  rail, and the coupling to AB fell to 0.19 fF. ISNK's wiring comes to
+  10.9 fF in all, most of it to VSS, VDD and VBL (``signoff run
+  signoff/gd_isolate.toml``, build/signoff/gd_isolate/netlists).
+
 Schematics
 ----------
 
