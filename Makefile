@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/gd_*.sch))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start gd_isolate
+DRAWN := gd_array gd_up gd_ref gd_down gd_div1 gd_div2 gd_div3 gd_start
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/rules.py layout/picture.py,$(wildcard layout/*.py))
 JOBS ?= $(shell nproc)
@@ -22,7 +22,7 @@ SCHEMATIC_PICTURES := $(CELLS:%=doc/schematics/%.png)
 .DELETE_ON_ERROR:
 
 BENCHES := ratio match loops startup enable reference_late reference_gap supply baseline \
-  step sink_switch starve short park overload source_switch rails noise catch_leak
+  step sink_switch starve short overload source_switch rails noise catch_leak
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -13,16 +13,11 @@ Vsrc vb_src 0 {0.5*(vdd-1)}
 Bsnk vb_snk 0 V = 1.3 + V(x)*({vdd}-1.6)
 
 * MNR in the array takes exactly the pin current and MH1 copies it into MD1. The other groups'
-* drains sit at a bench voltage near VGN. Bias the amplifier from the bench.
+* drains sit at a bench voltage near VGN. Bias the amplifier from the bench, protection gate at VDD.
 Vrest md_rest 0 0.8
 xarray iref md_rest md_rest md1 md_rest md_rest 0 gd_array
 xbias vdd vbn vbp vcn vcp tb_bias
-
-* Hold the pin path as the isolation cell does inside the window: PG and GS at VDD, the follower
-* off with VC at 0 V, and the limit biased from a PMOS diode on 1 uA.
-XMBL vbl vbl vdd vdd sg13_hv_pmos w=3.2u l=4u ng=1
-Ibl vbl 0 1u
-xdiv1 vdd 0 iref md1 isnk10 g1 vbn vbp vcn vcp sd vdd vdd 0 vbl gd_div1
+xdiv1 vdd 0 iref md1 isnk10 g1 vdd vbn vbp vcn vcp gd_div1
 xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control

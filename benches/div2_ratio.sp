@@ -12,16 +12,11 @@ Vx x 0 0
 Vsrc vb_src 0 {0.5*(vdd-1)}
 Bsnk vb_snk 0 V = 1.3 + V(x)*({vdd}-1.6)
 
-* eight bench units take the pin current and two copy it into MD
+* eight bench units take the pin current and two copy it into MD; protection gate at VDD
 xdiode iref iref 0 tb_units k=8
 xcopy md iref 0 tb_units k=2
 xbias vdd vbn vbp vcn vcp tb_bias
-
-* Hold the pin path as the isolation cell does inside the window: PG and GS at VDD, the follower
-* off with VC at 0 V, and the limit biased from a PMOS diode on 1 uA.
-XMBL vbl vbl vdd vdd sg13_hv_pmos w=3.2u l=4u ng=1
-Ibl vbl 0 1u
-xdiv2 vdd 0 iref md isnk5 g2 vbn vbp vcn vcp sd vdd vdd 0 vbl gd_div2
+xdiv2 vdd 0 iref md isnk5 g2 vdd vbn vbp vcn vcp gd_div2
 xfix vdd en_drv en iref isrc20 isnk20 isnk10 isnk5 isnk2p5 vb_src vb_snk vb_snk sw swb vdd 0 0 tb_fixture
 
 .control

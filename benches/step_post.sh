@@ -16,9 +16,6 @@ step)
     python3 scripts/settling.py --data "$SIGNOFF_DIR/step_event_$mode.dat" --final "$SIGNOFF_DIR/step_final_$mode.dat" \
       --columns $outputs --band-pct 0.1 --start-time 2e-6 --name settle_us
   done
-  # time each output spends below half its copy after the step down, where a pin path must stay closed
-  python3 scripts/dropout.py --data "$SIGNOFF_DIR/step_event_1.dat" --final "$SIGNOFF_DIR/step_final_1.dat" \
-    --columns $outputs --after 2e-6 --name step_dropout
   ;;
 sink_switch)
   # the other outputs while ISNK20's switch is open (2 us to 7 us) and after it recloses
@@ -38,19 +35,6 @@ starve|short)
     --columns $starved_others --band-pct 0.1 --start-time 12.02e-6 --after 12e-6 --name ${event}_settle_us
   python3 scripts/starved_pin.py --data "$data" --pin i_isnk10 --from 3.02e-6 --to 12e-6 \
     --source-name ${event}_source_na --supply-name ${event}_idd_ua
-  # the charge that the pin sources from the pull-down to 1 us after it returns
-  python3 scripts/sourced_charge.py --data "$data" --pin i_isnk10 --from 2e-6 --to 13.02e-6 --name ${event}_charge_pc
-  ;;
-park)
-  # the other outputs while ISNK10 ramps through its opening (2 us to 17 us) and after, the pin from 1 us
-  # after it parks below the opening, and the charge that it sources over both ramps
-  python3 scripts/excursion.py --data "$data" --final "$final" \
-    --columns $starved_others --from 2e-6 --to 25e-6 --name park_excursion_pct
-  python3 scripts/settling.py --data "$data" --final "$final" \
-    --columns $starved_others --band-pct 0.1 --start-time 17e-6 --after 17e-6 --name park_settle_us
-  python3 scripts/starved_pin.py --data "$data" --pin i_isnk10 --from 8e-6 --to 12e-6 \
-    --source-name park_source_na --supply-name park_idd_ua
-  python3 scripts/sourced_charge.py --data "$data" --pin i_isnk10 --from 2e-6 --to 18e-6 --name park_charge_pc
   ;;
 overload)
   # the sunk outputs while ISRC20 is held at VDD (2 us to 12 us) and after it returns

@@ -795,91 +795,6 @@ are in commit 2930731. The step testbench's new events, the catch_leak
 testbench and their rows stay in the project and are listed in
 signoff/pending.
 
-Isolation cell layout
----------------------
-
-CGS's bottom plate left open
-  The first gd_isolate layout failed LVS with one cap_cmim bottom plate on
-  a net of its own. The VSS track under the NMOS row ended at MPK's source
-  strip, short of the via stack that takes CGS's bottom plate down to it.
-  The track now runs on to the stack.
-
-ISNK beside the arm buffers' output
-  In the first layout ISNK's gate track over the PMOS row ran for 20 um
-  beside the track of AB, which switches on every arming edge, and the
-  extracted netlist gave 2.19 fF between them. The PMOS gate tracks were
-  reordered so that ISNK runs beside the decoupled VBL track and the VDD
-  rail, and the coupling to AB fell to 0.19 fF. ISNK's wiring comes to
-  10.9 fF in all, most of it to VSS, VDD and VBL (``signoff run
-  signoff/gd_isolate.toml``, build/signoff/gd_isolate/netlists).
-
-Isolation between outputs: switch and catch in the loop cells
---------------------------------------------------------------
-
-In the next cut the detector and the protection-gate drive move into a leaf
-of their own, gd_isolate, and each sunk loop cell keeps only the devices on
-its pin path and on SD. The protection device MNP now has its gate on PG and
-its source on PS, and a small switch MSW joins PS to SD. The catch is a
-limit MCL from VDD and a follower MCF from MCL's drain Y onto SD. The limit
-copies a 3.2 um by 4 um PMOS diode on 1 uA, so it passes at most 1.2 times
-the cell's copy.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Function
-   * - SD
-     - Series device's drain, where the catch lands
-   * - PG
-     - Protection gate, near VDD inside the window
-   * - GS
-     - Switch gate, at VDD while the pin path is closed
-   * - VC
-     - Follower gate, at 0 V while the catch is off
-   * - VBL
-     - Limit gate, from the 1 uA PMOS diode
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - gd_down
-     - gd_div1
-     - gd_div2
-     - gd_div3
-   * - MSW, L = 0.5 um
-     - 2 um
-     - 1 um
-     - 0.5 um
-     - 0.3 um
-   * - MCL, L = 1 um
-     - 19.2 um
-     - 9.6 um
-     - 4.8 um
-     - 2.4 um
-   * - MCF, L = 1 um
-     - 20 um
-     - 10 um
-     - 5 um
-     - 2.5 um
-
-MSW stands beside MNP above the series device, and MCF beside both on the
-series device's baseline, all inside the guard ring. MCL stands in an n-well
-of its own right of the ring, under the compensation capacitor, with a tie
-along its height and VDD brought over the ring from the top rail. Y crosses
-the ring's right side low down, so the capacitor's VSS stack on that side
-starts above it. The cells grow to 3211 um2 (gd_down), 3066 um2 (gd_div1 and
-gd_div2) and 5374 um2 (gd_div3).
-
-The ratio testbenches hold the pin path as gd_isolate does inside the window
-(PG and GS at VDD, VC at 0 V, VBL from a PMOS diode on 1 uA). In
-``signoff run signoff/gd_X.toml -j 2`` on commit ce58bce every one of the four
-gave SIGNOFF PASS. The worst ratio error is 0.00020% in gd_down, gd_div1 and
-gd_div2 and 0.00024% in gd_div3, and every mirror drain stays within
-0.216 mV of VGN, all at fast and 3.6 V. gd_div2's planted series-gate fault
-puts MD 67 mV to 120 mV above VGN there, so its drain row still catches it.
-
 Schematics
 ----------
 

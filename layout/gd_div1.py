@@ -4,6 +4,5 @@ import sys
 import kit
 import sink_loop
 
-layout = sink_loop.draw("gd_div1", "G1", series_width=40, series_fingers=4, protection_width=6,
-                        switch_width=1, follower_width=10, limit_width=9.6)
+layout = sink_loop.draw("gd_div1", "G1", series_width=40, series_fingers=4, protection_width=6)
 kit.write(layout, sys.argv[1] if len(sys.argv) > 1 else "build/gds/gd_div1.gds")

@@ -42,19 +42,6 @@ MD_BUS = (1.5, 2.0)
 MD_PIN_X = 35.0
 G_X = RING_LEFT + 0.39
 
-# The protection device and the switch sit in a row above the series device, their PS strips joined
-# under the row. The follower stands beside both on the series device's baseline.
-ROW_GAP = 2.8
-SWITCH_GAP = 1.5
-FOLLOWER_GAP = 1.6
-
-# The limit stands in a well of its own right of the ring, under the compensation capacitor, with a tie
-# along its whole height. Y crosses the ring's right side low down, below the capacitor's VSS stack.
-LIMIT_WELL_GAP = 0.7
-LIMIT_TIE_GAP = 0.8
-Y_LINE = SERIES_Y + 1.0
-VDD_LINE = (35.1, 35.7)
-
 
 class SinkLoop:
     def __init__(self, name, output):
@@ -203,8 +190,8 @@ class SinkLoop:
         for net, track in (("VBN", "L1"), ("VCN", "L2"), ("VGN", "L3"), ("VCP", "U2"), ("VBP", "U3")):
             self.join(net, track, HALF)
 
-    def series_ring(self, series_width, series_fingers, protection_width, switch_width, follower_width):
-        print(f"{self.name}: series, protection, switch and follower devices")
+    def series_ring(self, series_width, series_fingers, protection_width):
+        print(f"{self.name}: series and protection devices")
         inner_left = RING_LEFT + RING_WIDTH
         x = inner_left + RING_INSET_LEFT
 
@@ -217,33 +204,19 @@ class SinkLoop:
             self.box("Metal1", centre - 0.08, mns.top, centre + 0.08, mns.top + 1.5)
         self.box("Metal1", inner_left + 0.3, MD_BUS[0], mns.strips[-1 - series_fingers % 2] + 0.25, MD_BUS[1])
 
-        # place the protection device and the switch above, PS on their near strips, the pin and SD on the others
-        row = mns.top + ROW_GAP
-        mnp = kit.Mos(self.top, "nmosHV", protection_width, 4, 1, x, row)
+        # place the protection device above, SD on its left strip and the pin on its right
+        mnp = kit.Mos(self.top, "nmosHV", protection_width, 4, 1, x, mns.top + 2.0)
         mnp_gate = self.end_contact(mnp)
-        msw = kit.Mos(self.top, "nmosHV", switch_width, 0.5, 1, mnp.right + SWITCH_GAP, row)
-        msw_gate = self.end_contact(msw)
         source, drain = mnp.strips
-        inner, outer = msw.strips
-        for strip in (source, inner):
-            self.box("Metal1", strip - 0.08, row - 0.9, strip + 0.08, row)
-        self.box("Metal1", source - 0.25, row - 0.9, inner + 0.25, row - 0.5)
-        self.box("Metal1", outer - 0.08, mns.top + 1.0, outer + 0.08, row)
+        self.box("Metal1", source - 0.08, mns.top + 1.0, source + 0.08, mnp.y)
+        self.box("Metal1", source - 0.25, mns.top + 1.0, mns.strips[-1 - (series_fingers + 1) % 2] + 0.25,
+                 mns.top + 1.5)
         self.box("Metal1", drain - 0.08, mnp.top, drain + 0.08, mnp.top + 1.5)
         self.box("Metal1", drain - 0.25, mnp.top + 1.0, drain + 0.25, mnp.top + 1.5)
 
-        # place the follower beside them on the series baseline, SD on its left strip and Y on its right
-        mcf = kit.Mos(self.top, "nmosHV", follower_width, 1, 1, max(mns.right, msw.right) + FOLLOWER_GAP, SERIES_Y)
-        mcf_gate = self.end_contact(mcf)
-        sd, y_strip = mcf.strips
-        self.box("Metal1", sd - 0.08, mcf.y, sd + 0.08, max(mcf.top, mns.top + 1.5))
-        self.box("Metal1", mns.strips[1] - 0.25, mns.top + 1.0, sd + 0.08, mns.top + 1.5)
-        self.pad("Metal1", "Metal2", y_strip, Y_LINE)
-        self.y_x = y_strip
-
-        # ring them all, sharing its bottom side with the VSS rail
-        right = max(mns.right, mnp.right, msw.right, mcf.right) + RING_INSET_RIGHT + RING_WIDTH
-        self.ring_right, self.ring_top = right, max(mnp.top, msw.top, mcf.top) + 1.9 + RING_WIDTH
+        # ring both, sharing its bottom side with the VSS rail
+        right = max(mns.right, mnp.right) + RING_INSET_RIGHT + RING_WIDTH
+        self.ring_right, self.ring_top = right, mnp.top + 1.9 + RING_WIDTH
         self.ring(RING_LEFT, VSS_RAIL_Y, right, self.ring_top)
 
         # take MD out over the ring to the input gate and down to its pin
@@ -261,55 +234,24 @@ class SinkLoop:
         self.join("G", "M2", G_X)
         self.gate_y = y
 
-        # take PG, GS, VC, SD and ISNK up to the top edge
-        for net, (x, y) in (("PG", mnp_gate), ("GS", msw_gate), ("VC", mcf_gate)):
-            self.box("Metal2", x - HALF, y - HALF, x + HALF, TOP)
-            kit.port(self.top, "Metal2", net, x, TOP - 0.3, 0.3)
-        y = mns.top + 1.25
-        self.pad("Metal1", "Metal2", sd, y)
-        self.box("Metal2", sd - HALF, y - HALF, sd + HALF, TOP)
-        kit.port(self.top, "Metal2", "SD", sd, TOP - 0.3, 0.3)
+        # take VPROT and ISNK up to the top edge
+        x, y = mnp_gate
+        self.box("Metal2", x - HALF, y - HALF, x + HALF, TOP)
+        kit.port(self.top, "Metal2", "VPROT", x, TOP - 0.3, 0.3)
         y = mnp.top + 1.25
         self.pad("Metal1", "Metal2", drain, y)
         self.box("Metal2", drain - HALF, y - HALF, drain + HALF, TOP)
         kit.port(self.top, "Metal2", "ISNK", drain, TOP - 0.3, 0.3)
 
-    def limit(self, limit_width):
-        print(f"{self.name}: limit device")
-        well_left = self.ring_right + LIMIT_WELL_GAP
-        tie_x = well_left + 0.62
-        mcl = kit.Mos(self.top, "pmosHV", limit_width, 1, 1, tie_x + 1.0 + LIMIT_TIE_GAP, SERIES_Y)
-        supply, drain = mcl.strips
-
-        # tie the well along the limit's height and join the tie to its VDD strip
-        kit.place(self.top, kit.device(self.layout, "ntap1", w="1u", l=f"{limit_width:g}u"), tie_x, SERIES_Y)
-        self.box("Metal1", tie_x + 0.3, SERIES_Y + 0.2, supply + 0.08, SERIES_Y + 0.6)
-        self.well_right = mcl.right + 0.62
-        self.box("NWell", well_left, SERIES_Y - 0.62, self.well_right, mcl.top + 1.5)
-
-        # feed VDD from the top rail along a line over the ring
-        x = tie_x + 0.5
-        self.box("Metal1", x - 0.2, mcl.top - 0.5, x + 0.2, VDD_LINE[1])
-        self.box("Metal1", VDD_RAIL_X[1] - 0.3, VDD_LINE[0], x + 0.2, VDD_LINE[1])
-
-        # take Y from the follower across the ring's right side to the drain
-        self.pad("Metal1", "Metal2", drain, Y_LINE)
-        self.box("Metal2", self.y_x - HALF, Y_LINE - HALF, drain + HALF, Y_LINE + HALF)
-
-        # strap the gate above and take VBL up to the top edge
-        y = self.strap(mcl, 1)
-        self.pad("Metal1", "Metal2", mcl.centre, y)
-        self.box("Metal2", mcl.centre - HALF, y - HALF, mcl.centre + HALF, TOP)
-        kit.port(self.top, "Metal2", "VBL", mcl.centre, TOP - 0.3, 0.3)
 
     def capacitor(self, width):
         print(f"{self.name}: compensation capacitor")
 
-        # Stack the ring's right side above Y up to Metal5, so the bottom plate sits on VSS beside the ring.
+        # Stack the ring's right side up to Metal5, so the bottom plate sits on VSS beside the ring.
         right = self.ring_right
         cc_x, cc_y = right - RING_WIDTH + 0.6, VSS_RAIL_Y + 0.6
         kit.place(self.top, kit.device(self.layout, "cmim", w=f"{width}u", l="31.6u"), cc_x, cc_y)
-        kit.via_stack(self.top, "Metal1", "Metal5", right - RING_WIDTH, Y_LINE + 0.7, right, self.ring_top)
+        kit.via_stack(self.top, "Metal1", "Metal5", right - RING_WIDTH, VSS_RAIL_Y, right, self.ring_top)
 
         # Join the top plate to G through a TopMetal1 strap from a stack on the G line.
         y = self.gate_y
@@ -322,7 +264,7 @@ class SinkLoop:
 
     def finish(self):
         # cover the transistors and ties with thick oxide
-        self.box("ThickGateOx", 0.0, 0.0, self.well_right + 0.62, TOP)
+        self.box("ThickGateOx", 0.0, 0.0, self.ring_right + 0.3, TOP)
 
         # draw the tracks
         for (net, track), xs in self.segments.items():
@@ -339,12 +281,10 @@ class SinkLoop:
         return self.layout
 
 
-def draw(name, output, series_width, series_fingers, protection_width, switch_width, follower_width, limit_width,
-         capacitor_width=31.6):
+def draw(name, output, series_width, series_fingers, protection_width, capacitor_width=31.6):
     """Draw one sink loop cell and return its layout."""
     loop = SinkLoop(name, output)
     loop.amplifier()
-    loop.series_ring(series_width, series_fingers, protection_width, switch_width, follower_width)
-    loop.limit(limit_width)
+    loop.series_ring(series_width, series_fingers, protection_width)
     loop.capacitor(capacitor_width)
     return loop.finish()

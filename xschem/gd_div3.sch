@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Divider stage 3} -300 -540 0 0 0.6 0.6 {}
-T {VGS near 1.45 V at 2.5 uA} 11 -264 0 0 0.2 0.2 {layer=8}
+T {VGS near 1.45 V at 2.5 uA} 11 -104 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.1 V at 2.5 uA} -189 36 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -174 0 0 0.2 0.2 {layer=8}
 T {VDSsat near 0.12 V at 2.5 uA} 564 -34 0 0 0.2 0.2 {layer=8}
@@ -21,12 +21,13 @@ T {gm near 17 uS sets unity gain} 798 106 0 0 0.2 0.2 {layer=8}
 T {matches MINF} 1271 106 0 0 0.2 0.2 {layer=8}
 T {dominant pole, 4.5 pF: three times the others, so that
 the amplifier adds little noise through MD} 415 96 0 0 0.2 0.2 {layer=8}
-T {pin-path switch, W/L scaled with the copy} 11 -164 0 0 0.2 0.2 {layer=8}
-T {limit 3 uA, 1.2 times the copy,
-from the 1 uA VBL diode} 350 -254 0 0 0.2 0.2 {layer=8}
-T {catch follower onto SD,
-off while VC is low} 350 -164 0 0 0.2 0.2 {layer=8}
+N 0 -140 70 -140 {}
+N 0 -300 0 -240 {}
+N 0 -240 0 -170 {}
+N -400 -140 -40 -140 {}
 N -70 0 0 0 {}
+N 0 -110 0 -70 {}
+N 0 -70 0 -30 {}
 N 0 30 0 60 {}
 N 0 60 0 100 {}
 N 760 -240 760 -210 {}
@@ -99,42 +100,24 @@ N 400 500 760 500 {}
 N 760 500 1520 500 {}
 N 560 -290 760 -290 {}
 N -300 100 -300 100 {}
-N 0 -400 0 -330 {}
-N 0 -300 70 -300 {}
-N -400 -300 -40 -300 {}
-N 0 -270 0 -240 {}
-N 0 -240 0 -200 {}
-N 0 -170 70 -170 {}
-N -400 -170 -40 -170 {}
-N 0 -140 0 -90 {}
-N 0 -90 0 -30 {}
-N -400 -90 0 -90 {}
-N 0 -90 300 -90 {}
-N 300 -120 270 -120 {}
-N 300 -290 560 -290 {}
-N 300 -290 300 -240 {}
-N 300 -240 300 -210 {}
-N 300 -180 300 -170 {}
-N 300 -170 300 -150 {}
-N 340 -210 440 -210 {}
-N 340 -120 440 -120 {}
 C {devices/iopin.sym} 560 -290 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -700 500 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -400 100 0 0 {name=p3 lab=VGN sim_pinnumber=3}
-C {devices/iopin.sym} 0 -400 0 0 {name=p4 lab=ISNK sim_pinnumber=5}
+C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=ISNK sim_pinnumber=5}
 C {devices/iopin.sym} 260 -60 0 0 {name=p5 lab=G3 sim_pinnumber=6}
-C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=8}
-C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=9}
-C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=10}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -300 0 0 {name=MP3
+C {devices/ipin.sym} -400 -140 0 0 {name=p6 lab=VPROT sim_pinnumber=7}
+C {devices/ipin.sym} 370 -420 0 0 {name=p7 lab=VBN sim_pinnumber=8}
+C {devices/ipin.sym} -350 -420 0 0 {name=p8 lab=VBP sim_pinnumber=9}
+C {devices/ipin.sym} 130 -420 0 0 {name=p9 lab=VCN sim_pinnumber=10}
+C {devices/ipin.sym} -110 -420 0 0 {name=p10 lab=VCP sim_pinnumber=11}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -140 0 0 {name=MP3
 model=sg13_hv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=1.5u
 l=4u}
-C {devices/lab_pin.sym} 70 -300 0 1 {name=l0 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 -140 0 1 {name=l0 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 0 0 1 {name=MS3
 model=sg13_hv_nmos
 spiceprefix=X
@@ -143,6 +126,7 @@ m=1
 w=10u
 l=1u}
 C {devices/lab_pin.sym} -70 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 0 -70 0 1 {name=l2 sig_type=std_logic lab=SD}
 C {devices/iopin.sym} 0 100 0 0 {name=p11 lab=MD sim_pinnumber=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -210 0 1 {name=MPTO
 model=sg13_hv_pmos
@@ -247,33 +231,3 @@ spiceprefix=X
 m=1
 w=94.8e-6
 l=31.6e-6}
-C {devices/iopin.sym} -400 -90 0 1 {name=p12 lab=SD sim_pinnumber=11}
-C {devices/ipin.sym} -400 -300 0 0 {name=p13 lab=PG sim_pinnumber=12}
-C {devices/ipin.sym} -400 -170 0 0 {name=p14 lab=GS sim_pinnumber=13}
-C {devices/ipin.sym} 440 -120 0 1 {name=p15 lab=VC sim_pinnumber=14}
-C {devices/ipin.sym} 440 -210 0 1 {name=p16 lab=VBL sim_pinnumber=15}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -170 0 0 {name=MSW
-model=sg13_hv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.5u}
-C {devices/lab_pin.sym} 70 -170 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 0 -240 0 1 {name=l29 sig_type=std_logic lab=PS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -210 0 1 {name=MCL
-model=sg13_hv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=2.4u
-l=1u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -120 0 1 {name=MCF
-model=sg13_hv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=2.5u
-l=1u}
-C {devices/lab_pin.sym} 270 -120 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 300 -170 0 1 {name=l31 sig_type=std_logic lab=Y}
