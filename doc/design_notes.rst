@@ -795,6 +795,85 @@ are in commit 2930731. The step testbench's new events, the catch_leak
 testbench and their rows stay in the project and are listed in
 signoff/pending.
 
+Isolation between outputs: continuous control
+---------------------------------------------
+
+A second cut (commit e24bd9f, taken out again by the next commit) replaced
+the latch with a continuous control and one DC state at every source
+voltage. Each sunk loop got a pin-path switch MSW between its protection
+device and SD and a catch follower MCF from a limit MCL onto SD, both in the
+loop cell, and a leaf of its own, gd_isolate, with the rest:
+
+* the loop's own protection-gate level PG, 100 kOhm of rhigh and 1 pF from
+  the shared VPROT, and its own PMOS bias line VBL from VBN;
+* the catch levels, LC about 0.12 V above VGN and VS one follower VGS above
+  it;
+* a pin detector (A rises once the pin falls below about 1.0 V), which arms
+  the catch (VC to VS) and the switch control;
+* the switch control, a PMOS pair comparing the pin with SD, 15 mV towards
+  off, acting only while armed, with a keeper that holds the switch on while
+  the pin is inside the window, and a pulse from the armed edge that clears
+  the switch's gate within a nanosecond.
+
+Three findings on schematic netlists set this form (scratch runs of the
+starve, short and sink_switch testbenches at tt, slow and fast):
+
+Shared protection level
+  The starved pin's falling edge moved VPROT by 9 mV to 12 mV through its
+  protection device's channel, and the other sunk outputs moved by 2.5% to
+  3.5%. A level of its own for each loop (the RC above) cut this to under
+  0.1%.
+
+Shared PMOS bias
+  The catch's limit and the detector's load hung on VBP, and their drains'
+  swing at the release moved VBP by 5 mV, 2.0% on the other outputs at fast.
+  A bias line of each loop's own cut it to 0.08%.
+
+Capacitance on the pin
+  The detector's and the comparator's gates on the pin (12 um2) turned the
+  bench voltage's supply following into current and took the supply
+  rejection at 1 kHz to 0.0102%/V at fast, over its 0.01%/V row. Gates of
+  1 um2 and 0.7 um2 brought it back to 0.0048%/V. A capacitor on SD, to VSS
+  or to PG, broke either that row or the step settling.
+
+On schematic netlists the cut met every isolation row at tt, slow and fast:
+the other outputs moved by at most 0.60% on a starve or a near short and
+1.23% on ISNK20's switch, settling within 0.014 us; a starved pin sourced
+0.56 nA at most and 0.25 pC an event; the catch leaked 0.0001% of a copy at
+fast with the pin at the window's bottom; supply current rose to 152 uA at
+tt and stayed at 0.10 uA with EN low. Every locked row stayed met.
+
+With every cell drawn (gd_isolate 2362 um2; the four loop cells 3066 um2 to
+5374 um2, each SIGNOFF PASS in its own configuration) the whole circuit at
+tt gave 6.8% on a starve, 7.1% on a near short, 6.5% on the switch and 9.1%
+on a pin ramped through its opening from 10 kOhm, against 2%. The extracted
+detector is slower: the switch opened 9 ns after the pin passed 1.0 V, SD
+had followed the pin down to 0.43 V by then, and MD1 to 0.42 V. The long
+pull-down of VC (0.4 um by 20 um) also dumped its channel charge into VC as
+it turned off and took VC to -0.68 V, which delayed the catch. A higher
+trip with a faster detector (1.22 V to 1.25 V at every corner in a DC
+sweep) made the slow ramp through 10 kOhm stop at fast with "timestep too
+small", a relaxation between the trip and the source resistance, so it was
+not drawn.
+
+Two results took the cut out of the product. The model testbench's first
+transistor sweep (2.7 V, -40 C) had not finished after 12 minutes at any
+corner, with ngspice falling back to a transient operating point at sweep
+point after sweep point, so the model rows (one locked) had no figure; it
+was stopped. The block sweeps of the bench voltage down through the opening
+and back agreed to 0.0002% of the copy where they finished, but needed
+dynamic gmin stepping at 2 to 7 points of each sweep, and at slow two of
+them (1 kOhm and 100 kOhm) failed it. The comparator's gain and the
+detector's inverters leave the DC solution so steep near the opening that
+ngspice cannot follow it from point to point.
+
+What the next cut needs: a control whose DC gain is bounded near the
+opening (a resistive load on the switch's gate, or a detector without
+inverting stages), shown by the block sweeps with no stepping and by the
+model testbench at every corner before it is drawn; the trip above LC by
+0.2 V at every corner with a detector that acts within about 3 ns; and the
+parked-band ramp at every corner.
+
 Schematics
 ----------
 
