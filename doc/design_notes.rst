@@ -867,6 +867,12 @@ them (1 kOhm and 100 kOhm) failed it. The comparator's gain and the
 detector's inverters leave the DC solution so steep near the opening that
 ngspice cannot follow it from point to point.
 
+The same sweep on schematic netlists (the model testbench's first sweep
+alone, scratch deck) finished at tt in 35 s with no fallback, but at slow
+took 7 minutes with one transient fallback. A diode load on the switch's
+gate while armed (0.3 um by 10 um), to bound the control's gain, made it
+worse: two fallbacks and no end within 15 minutes.
+
 What the next cut needs: a control whose DC gain is bounded near the
 opening (a resistive load on the switch's gate, or a detector without
 inverting stages), shown by the block sweeps with no stepping and by the
