@@ -6,7 +6,8 @@ requirements and the plan. A second review of the plan added cases R2-1 to
 R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
 its core drawn added cases D-1 to D-4. A review of the design with every
-leaf drawn and extracted added cases A-1, A-2 and A-4. The findings of the plan reviews were
+leaf drawn and extracted added cases A-1 to A-4, and two reviews of the isolation work added cases
+P-1 and P-4, I-1 to I-5 and Q-1 to Q-5. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -268,3 +269,104 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - ``make`` and ``.ci/run`` from a clean clone with
        PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME; the README
        names the runs
+   * - A-3
+     - Supply ripple at a digital core's frequencies reaches the outputs
+       through the protection gates, which sit at VDD: 100 mV of 10 MHz on
+       VDD moves ISRC20 by 3.5% and ISNK2P5 by 2.9% peak to peak.
+     - minor (integration)
+     - Open. A quiet, filtered protection level is planned. The continuous
+       isolation cut gave each sunk loop a protection level of its own (100
+       kOhm and 1 pF from VPROT), which is not in the product.
+     - noise testbench, supply_rejection at 1 kHz and the 1 MHz figures
+       printed; no row at 1 MHz yet
+   * - P-1
+     - A catch path alone cannot hold a starved mirror drain, because the
+       wound-up series device and the protection device tie MD to the pin.
+     - blocks the isolation rows
+     - The pin path opens while the loop is caught, and the catch is limited
+       to about 1.2 times the copy. Both isolation cuts did this; neither is
+       in the product (design notes, sections on isolation between outputs).
+     - starve and short testbenches (starve_isolation, short_isolation,
+       starved_pin_sourcing, shorted_pin_sourcing), open in signoff/pending
+   * - P-4
+     - A catch leakage of 0.12 nA is 0.038% of a 0.3125 uA copy.
+     - risks the six-bit 125 C row
+     - Catch leakage at most 0.005% of each output's copy at fast; the
+       continuous cut leaked 0.0001% (schematics).
+     - catch_leak testbench (catch_leakage), open in signoff/pending
+   * - I-1
+     - The latch cut had two DC solutions over 190 mV of bench voltage and
+       oscillated with its source parked above the trip through 10 kOhm.
+     - blocks the model rows
+     - Continuous control with no latch. The continuous cut's block sweeps
+       down and up agreed to 0.0002% of the copy where they finished, but
+       ngspice needed stepping at several points, and the model testbench
+       fell back to a transient operating point; it was taken out.
+     - opening testbenches of the continuous cut (commit e24bd9f); not in the
+       product
+   * - I-2
+     - On release the latch cut disarmed the catch 8 ns before its pin path
+       closed, so MD fell 168 mV and the pin sourced 66 uA.
+     - risks the isolation rows
+     - The pin path closes before the catch lets go; the continuous cut
+       pulled the follower's gate down slowly for this.
+     - no release case has been run on a cut in the product
+   * - I-3
+     - The near short was held near 2% by the protection device's gate charge
+       and the detector's delay.
+     - blocks the near-short row
+     - A small switch between the protection device and SD, and a fast turn-
+       off. The continuous cut gave 0.60% on schematics and 7.1% drawn.
+     - short testbench (short_isolation), open in signoff/pending
+   * - I-4
+     - The catch's standing current would break the supply row with every
+       mode.
+     - blocks the supply row with the modes
+     - At most 10 uA a loop for the catch, its levels and its control. The
+       continuous cut drew 4.5 uA a loop (152 uA at tt in all).
+     - supply testbench (supply_current)
+   * - I-5
+     - No testbench exercised a pin parked in the band where its path opens,
+       nor the release.
+     - risks rows passing on paper
+     - A parked-pin event and slow ramps. The continuous cut added a ramp
+       through the opening from 10 kOhm (park testbench); not in the product.
+     - not in the product
+   * - Q-1
+     - An always-armed catch conducts inside the window, up to 4% of a copy
+       at slow and 125 C.
+     - blocks the ratio rows
+     - The catch arms only from the pin side below the window. The continuous
+       cut's catch carried at most 0.00005% of a copy over the window's
+       bottom 0.3 V.
+     - catch sweeps of the continuous cut; not in the product
+   * - Q-2
+     - The pin-path control is a feedback loop of its own and oscillated
+       through 10 kOhm and 100 kOhm.
+     - blocks the near-short and parked-band rows
+     - A slow, compensated regulation and a fast large-signal turn-off. The
+       continuous cut's ramp through 10 kOhm stopped with a time step too
+       small at fast once its trip was raised.
+     - no loop-gain run of the control yet
+   * - Q-3
+     - Each starve sources the charge of SD's capacitor, 0.37 pC to 0.50 pC.
+     - risks the starved-pin rows
+     - At most 1 pC an event; the continuous cut sourced 0.25 pC at most.
+     - not in the product
+   * - Q-4
+     - The supply plan left out the comparators, and the slow step deck took
+       11.1 minutes.
+     - risks the supply row and CI time
+     - The step deck is split into one testbench an event, and the supply
+       budget is about 14 uA a loop.
+     - the event testbenches (sink_switch, starve, short, overload,
+       source_switch), and the time of each configuration that make test
+       prints
+   * - Q-5
+     - A 1 V falling step inside the window opened the reviewer's switch for
+       126 ns.
+     - minor (stretch row)
+     - The switch opens only while the catch is armed; the continuous cut's
+       outputs dropped below half their copy for 13 ns at most on the step
+       down.
+     - not in the product
