@@ -39,6 +39,8 @@ end
 * Keep each output's share at its place in the list, 1 to 5, so that the worst can be taken.
 let noise_shares = vector(6)*0
 let rejection_shares = vector(6)*0
+let rejection_1m_shares = vector(6)*0
+let rejection_10m_shares = vector(6)*0
 
 * integrate each output's noise current from 1 Hz to 10 MHz, as a share of its current
 foreach k 1 2 3 4 5
@@ -62,16 +64,23 @@ foreach out $outputs
   echo "noise_hf_{$out}_na = $&rms_na"
 end
 
-* take each output's current per volt of VDD at 1 kHz and 1 MHz, as a share of its current
-ac dec 10 100 10meg
+* take each output's current per volt of VDD at 1 kHz, 1 MHz and 10 MHz, as a share of its current
+ac dec 10 100 100meg
 foreach k 1 2 3 4 5
   set out = $outputs[$k]
   let share = abs(v(n_{$out}))/{$dc}.dc_{$out}*100
   meas ac rejection_1k_{$out}_pct_per_v find share at=1k
   meas ac rejection_1m_{$out}_pct_per_v find share at=1meg
+  meas ac rejection_10m_{$out}_pct_per_v find share at=10meg
   let {$dc}.rejection_shares[$k] = rejection_1k_{$out}_pct_per_v
+  let {$dc}.rejection_1m_shares[$k] = rejection_1m_{$out}_pct_per_v
+  let {$dc}.rejection_10m_shares[$k] = rejection_10m_{$out}_pct_per_v
 end
 let rejection_1k_max_pct_per_v = vecmax({$dc}.rejection_shares)
+let rejection_1m_max_pct_per_v = vecmax({$dc}.rejection_1m_shares)
+let rejection_10m_max_pct_per_v = vecmax({$dc}.rejection_10m_shares)
 echo "rejection_1k_max_pct_per_v = $&rejection_1k_max_pct_per_v"
+echo "rejection_1m_max_pct_per_v = $&rejection_1m_max_pct_per_v"
+echo "rejection_10m_max_pct_per_v = $&rejection_10m_max_pct_per_v"
 .endc
 .end
