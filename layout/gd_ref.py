@@ -120,7 +120,7 @@ channel.join("VSS", "N1", -0.4)
 print("gd_ref: series and protection devices")
 ring_left, ring_right, ring_top = RING
 mncs = channel.mos("nmosHV", 80, 1, 8, ring_left + RING_SIDE + 1.5, SERIES_Y)
-mncp = channel.mos("nmosHV", 12, 4, 1, mncs.right + 2.0, SERIES_Y)
+mncp = channel.mos("nmosHV", 6, 2, 1, mncs.right + 2.0, SERIES_Y)
 channel.terminals(mncs, -1, ("MD", "L2"), ("SD", "L1"))
 channel.terminals(mncp, -1, ("SD", "L1"), ("VCOL", "L1"))
 gcol_y = channel.strap(mncs.gate_left, mncs.gate_right, mncs.top, 1)

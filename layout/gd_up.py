@@ -24,16 +24,20 @@ MD_X = 2 * CENTRE_X - VCOL_X
 VCOL_LINE = 9.55
 MD_LINE = 0.45
 
+# VCOL reaches the amplifier on Metal4 over the PMOS well, because a route over the substrate would load
+# it with capacitance to VSS, which VDD ripple turns into ISRC20 current.
+VCOL_HOP_Y = -9.0
+
 # Amplifier rows, PMOS above their channel and NMOS below theirs
 PMOS_Y = -15.0
 NMOS_TOP = -22.4
 TRACKS = {"TC2": -2.6, "TC1": -3.4, "T1": -15.8, "T2": -16.6, "T3": -17.4, "T4": -18.2,
           "N4": -19.2, "N3": -20.0, "N2": -20.8, "N1": -21.6,
-          "B1": -33.8, "B2": -34.6, "B3": -35.4, "B4": -36.2}
+          "B1": -33.8, "B2": -34.6, "B4": -36.2}
 PTAP_Y = -37.6
 MPS_X = 72.0
-MPS_GATE_X = 79.0
-MPS_TIE_X = 87.1
+MPS_GATE_X = 75.6
+MPS_TIE_X = 80.4
 
 # Compensation capacitor beside the array
 CAP_X, CAP_Y = 92.0, -20.0
@@ -128,7 +132,8 @@ box(top, "Metal1", RAIL_LEFT, TRACKS["T1"] - HALF, RAIL_LEFT + 0.6, 2 * ROW - 0.
 box(top, "Metal1", RAIL_LEFT + RAIL_LENGTH - 0.6, -1.47, RAIL_LEFT + RAIL_LENGTH, 2 * ROW - 0.53)
 
 # Join the rows at both ends
-riser("VCOL", VCOL_X, ["B3"], extra=[VCOL_LINE, ROW + VCOL_LINE])
+riser("VCOL", VCOL_X, [], extra=[VCOL_LINE, ROW + VCOL_LINE])
+box(top, "Metal3", VCOL_X - HALF, VCOL_HOP_Y - HALF, VCOL_X + HALF, VCOL_LINE)
 riser("MD", MD_X, ["T1"], extra=[MD_LINE, ROW + MD_LINE])
 
 # Place the amplifier PMOS row
@@ -166,7 +171,7 @@ for x in (-2.0, 29.9, 67.72):
     join("VDD", "T1", x + 0.5)
 
 # Place MPS in its own well
-mps = Mos("pmosHV", 100, 1, 10, MPS_X, PMOS_Y)
+mps = Mos("pmosHV", 50, 1, 5, MPS_X, PMOS_Y)
 terminals(mps, PMOS_Y, ("MD", "T1"), ("ISRC", "T2"))
 y = strap(mps.gate_left, mps.gate_right, mps.top, 1)
 pad("Metal1", "Metal2", MPS_GATE_X, y)
@@ -204,7 +209,14 @@ terminals(mnb2, NMOS_TOP, ("VSS", "N1"), ("ON", "N3"))
 gate(mnvb, -1, "CASN", "B2")
 for device in (mnbp, mnbf, mnt):
     gate(device, -1, "VBN", "B1")
-gate(mn1, -1, "VCOL", "B3")
+
+# Take VCOL over the PMOS row on Metal4 and drop it onto MN1's gate strap
+y = strap(mn1.gate_left, mn1.gate_right, mn1.y, -1)
+kit.via_stack(top, "Metal1", "Metal3", mn1.centre - HALF, y - HALF, mn1.centre + HALF, y + HALF)
+box(top, "Metal3", mn1.centre - HALF, y - HALF, mn1.centre + HALF, VCOL_HOP_Y + HALF)
+for x in (VCOL_X, mn1.centre):
+    kit.via_stack(top, "Metal3", "Metal4", x - HALF, VCOL_HOP_Y - HALF, x + HALF, VCOL_HOP_Y + HALF)
+box(top, "Metal4", VCOL_X - HALF, VCOL_HOP_Y - HALF, mn1.centre + HALF, VCOL_HOP_Y + HALF)
 gate(mn2, -1, "MD", "B4")
 for device in (mnc1, mnc2):
     gate(device, -1, "CASN", "B2")
@@ -250,9 +262,9 @@ for (net, track), xs in segments.items():
 
 # Draw the wells and thick oxide. Both VDD well boxes share one left edge, because the deck derives nBuLay
 # 1 um inside every well and a step there leaves a notch beside the rail's own nBuLay that fails NBL.b.
-box(top, "NWell", -2.8, -2.12, 87.76, 2 * ROW + 0.5 + 0.62)
-box(top, "NWell", -2.8, PMOS_Y - 0.62, 69.34, -2.12)
-box(top, "NWell", 71.38, PMOS_Y - 0.62, 88.72, PMOS_Y + 10.62)
+box(top, "NWell", -4.0, -2.12, 87.76, 2 * ROW + 0.5 + 0.62)
+box(top, "NWell", -4.0, PMOS_Y - 0.62, 69.34, -2.12)
+box(top, "NWell", 71.38, PMOS_Y - 0.62, MPS_TIE_X + 1.62, PMOS_Y + 10.62)
 box(top, "ThickGateOx", -5.0, PTAP_Y - 1.0, 90.0, 2 * ROW + 1.5)
 
 # Label the ports

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Reference column and amplifier bias} -240 -660 0 0 0.5 0.5 {}
 T {column copy into the up mirror's diode} -200 -560 0 0 0.3 0.3 {}
-T {VGS near 1.45 V at 20 uA} 30 -264 0 0 0.2 0.2 {layer=4}
+T {VGS near 1.4 V, small to keep capacitance off VCOL} 30 -264 0 0 0.2 0.2 {layer=4}
 T {VDSsat near 0.1 V at 20 uA} 30 -124 0 0 0.2 0.2 {layer=4}
 T {Keep MNCS under 1.7 V at 3.6 V through the VGS of MNCP. Above about 2 V
 the hv NMOS adds impact ionization current that leaves through the
@@ -221,8 +221,8 @@ N 1640 1320 1860 1320 {lab=VSS}
 C {devices/iopin.sym} 300 -440 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -240 380 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MNCP
-l=4u
-w=12u
+l=2u
+w=6u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -11,8 +11,10 @@ VSG near 0.94 V at slow} -30 -284 0 1 0.2 0.2 {layer=4}
 T {mirror unit,
 same as MPR} 210 -284 0 0 0.2 0.2 {layer=4}
 T {series device} 0 -160 0 0 0.3 0.3 {}
-T {VSDsat near 0.1 V
-at 20 uA} 190 -64 0 1 0.2 0.2 {layer=4}
+T {VSDsat near 0.15 V at 20 uA,
+no wider, because its gate-drain
+capacitance carries the ripple
+on GUP into the pin} 190 -64 0 1 0.2 0.2 {layer=4}
 T {Draw the n-well of MPS apart from the mirror's and tie it
 to MD, to keep body effect off the amplifier's swing.} -140 90 0 0 0.2 0.2 {layer=4}
 T {input pair and tail} 500 -40 0 0 0.3 0.3 {}
@@ -201,8 +203,8 @@ spiceprefix=X}
 C {devices/iopin.sym} -140 -180 0 1 {name=p3 lab=VCOL sim_pinnumber=3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -100 0 1 {name=MPS
 l=1u
-w=100u
-ng=10
+w=50u
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
