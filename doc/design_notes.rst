@@ -225,6 +225,112 @@ Probe on a port
   cell now also holds a unity VCVS from MD to a node of its own,
   ``fed_back``, which the deck reads.
 
+Supply ripple on the outputs
+----------------------------
+
+With every protection gate on VPROT, which the EN buffer drove straight to
+VDD, ripple on VDD reached the outputs. Each protection NMOS then works as
+a follower from VPROT into the drain of its series device, and the
+capacitance of that node draws the ripple current from the pin. The
+column's protection device MNCP does the same into VCOL, and MPM copies it
+into ISRC20. The noise testbench of this change (``signoff sim
+signoff/guidor.toml noise``, 2026-12-26, every leaf extracted) gave these
+figures on the circuit before it and after it, each output's current
+change per volt of VDD as a share of its current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - 1 MHz before (tt, slow, fast)
+     - 1 MHz after
+     - 10 MHz before
+     - 10 MHz after
+   * - ISRC20
+     - 1.82, 1.90, 1.81 %/V
+     - 0.38, 0.41, 0.41 %/V
+     - 18.1, 19.3, 17.4 %/V
+     - 13.2, 13.3, 13.9 %/V
+   * - ISNK20
+     - 1.33, 1.06, 4.50 %/V
+     - 0.09, 0.10, 0.07 %/V
+     - 12.8, 11.5, 44.9 %/V
+     - 0.24, 0.33, 0.36 %/V
+   * - ISNK10
+     - 1.03, 1.06, 4.36 %/V
+     - 0.09, 0.09, 0.09 %/V
+     - 9.6, 12.0, 43.4 %/V
+     - 0.56, 0.59, 0.52 %/V
+   * - ISNK5
+     - 0.91, 1.05, 4.27 %/V
+     - 0.06, 0.06, 0.09 %/V
+     - 8.0, 12.7, 42.5 %/V
+     - 1.06, 1.03, 1.21 %/V
+   * - ISNK2P5
+     - 0.42, 1.74, 4.10 %/V
+     - 0.19, 0.18, 0.19 %/V
+     - 8.4, 13.2, 44.4 %/V
+     - 3.90, 3.97, 4.12 %/V
+
+The project row supply_rejection_1mhz holds every output to 0.5%/V at
+1 MHz. The other rows of the testbench did not move: the largest rms noise
+is still 0.091% (fast) and the largest change at 1 kHz 0.0043%/V (fast).
+
+VPROT filter
+  gd_start now drives VPROT through two rhigh resistors of 2.25 MOhm
+  (R1, R2), each with a 0.8 pF cap_cmim to VSS (C1 on the midpoint MIDDLE,
+  C2 on VPROT), drawn under the capacitors. No DC current flows in the
+  filter, so VPROT sits at VDD (within 0.5 uV at fast) and DR-1 keeps the
+  figures it had. With EN low the buffer output DRIVE is at 0 V and VPROT
+  follows it. In scratch AC runs of the same decks, VPROT keeps 0.50%,
+  0.79% and 1.11% of the VDD ripple at 1 MHz (tt, slow, fast), and its
+  -3 dB point lies at 25 kHz, 17 kHz and 44 kHz.
+
+Filter too slow for a VDD ramp
+  The bypass MPBYPASS joins DRIVE to VPROT with its gate on MIDDLE, so it
+  conducts while MIDDLE lags DRIVE by more than a threshold and is off at
+  DC and under ripple. A first scratch cut with a 1 um by 1 um bypass left
+  VPROT 1.1 V below VDD at the end of the 10 us ramp at slow, and the
+  outputs settled 8.6 us after VDD reached 2.7 V. MPBYPASS is 20 um by
+  0.5 um. With it the drawn cell settles in 0.77 us, 3.95 us and 0 us after
+  the ramp (tt, slow, fast, ``startup``), and after EN returns high in
+  3.15 us, 3.03 us and 3.49 us, as before (``enable``). The reference_late
+  and reference_gap figures did not change (at most 5.18 us, slow). With
+  EN low, VPROT now falls over some microseconds, and the largest pin
+  current in the enable testbench's window rose from 0.001 nA to 0.51 nA
+  at tt and from 0.0002 nA to 0.47 nA at slow (1.3 nA at fast, against
+  10 nA).
+
+ISRC20 through capacitance
+  With VPROT quiet, ISRC20 still moved by 0.92%/V to 0.97%/V at 1 MHz in
+  scratch AC runs. VCOL and MD follow VDD, so every capacitance from them
+  to a quiet node carries ripple current. On VCOL it adds to the current
+  that MPR mirrors, on MD it is taken from the output, and the gate-drain
+  capacitance of MPS carries the ripple on GUP into the pin. Removing single
+  capacitors from the extracted netlists in scratch runs showed each part.
+  The fix has three parts. VCOL reaches the amplifier on Metal4 over the
+  PMOS well instead of on a track beside CASN under the NMOS row, which
+  takes VCOL to CASN from 4.2 fF to 0.03 fF and VCOL to VSS from 14.8 fF
+  to 11.6 fF. About 6 fF of what is left is MN1's gate and strap, matched
+  by MN2's on MD. MNCP is 6 um by 2 um instead of 12 um by 4 um, which
+  keeps MNCS at 1.54 V at fast and 3.6 V (the noise testbench's operating
+  point). MPS is 50 um wide instead of
+  100 um, and its VSDsat at 20 uA rises from 0.13 V to 0.15 V (tt, a DC run
+  of the device alone). A 3 um by 1 um MNCP gave about 0.04%/V less, but the
+  loops testbench's operating point at tt then converged only through
+  ngspice's transient fallback, which the script refuses. The loops
+  testbench gives 84.2 deg to 88.0 deg over the three corners, and the
+  smallest headroom in the up amplifier's output branch is 0.24 V (slow).
+
+What the extraction leaves out
+  Magic's extraction has no n-well junctions. MPS's own n-well, on MD,
+  has about 17 fF to the substrate by the kit's model of the n-well
+  junction, which pulls ISRC20's figure the other way. A scratch AC run
+  with 17 fF added on MD gave 0.30%/V, 0.27%/V and 0.35%/V (tt, slow,
+  fast). VCOL runs between gd_ref and gd_up and, unlike the other shared
+  lines, carries no wire estimate in ``spice/guidor.sp``. Each femtofarad from that route to VSS
+  adds about 0.03%/V to ISRC20 at 1 MHz, so the route must run over VDD.
+
 Drawn core
 ----------
 

@@ -6,7 +6,7 @@ requirements and the plan. A second review of the plan added cases R2-1 to
 R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
 its core drawn added cases D-1 to D-4. A review of the design with every
-leaf drawn and extracted added cases A-1, A-2 and A-4. The findings of the plan reviews were
+leaf drawn and extracted added cases A-1 to A-4. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -252,6 +252,20 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        block configurations and drain_offset in the guidor configuration,
        at tt, slow and fast; the planted fault div2_gate_on_tail in the
        gd_div2 configuration, which must fail div2_drain_offset
+   * - A-3
+     - VDD ripple reaches the outputs through the protection gates, which
+       the EN buffer drove straight to VDD, and ISRC20 also through the
+       capacitance from VCOL, MD and GUP to quiet nodes. The noise
+       testbench gave 0.42%/V to 4.5%/V at 1 MHz over the outputs and
+       corners, ISRC20 1.82%/V at tt.
+     - minor
+     - VPROT is VDD through a two-stage rhigh and cap_cmim filter in
+       gd_start, with a bypass that charges it at start-up. In gd_up VCOL
+       runs over the PMOS well and MPS is half as wide, and in gd_ref MNCP
+       is half as large.
+     - noise testbench at tt, slow and fast (project row
+       supply_rejection_1mhz, at most 0.5%/V at 1 MHz); startup, enable,
+       reference_late and reference_gap testbenches; loops testbench
    * - A-4
      - The README's two commands failed on a fresh Debian 13 machine.
        ``make`` installed the pinned packages with the system's ``python3
