@@ -253,6 +253,20 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        block configurations and drain_offset in the guidor configuration,
        at tt, slow and fast; the planted fault div2_gate_on_tail in the
        gd_div2 configuration, which must fail div2_drain_offset
+   * - A-3
+     - VDD ripple reaches the outputs through the protection gates, which
+       the EN buffer drove straight to VDD, and ISRC20 also through the
+       capacitance from VCOL, MD and GUP to quiet nodes. The noise
+       testbench gave 0.42%/V to 4.5%/V at 1 MHz over the outputs and
+       corners, ISRC20 1.82%/V at tt.
+     - minor
+     - VPROT is VDD through a two-stage rhigh and cap_cmim filter in
+       gd_start, with a bypass that charges it at start-up. In gd_up VCOL
+       runs over the PMOS well and MPS is half as wide, and in gd_ref MNCP
+       is half as large.
+     - noise testbench at tt, slow and fast (project row
+       supply_rejection_1mhz, at most 0.5%/V at 1 MHz); startup, enable,
+       reference_late and reference_gap testbenches; loops testbench
    * - A-4
      - The README's two commands failed on a fresh Debian 13 machine.
        ``make`` installed the pinned packages with the system's ``python3
@@ -269,16 +283,6 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
      - ``make`` and ``.ci/run`` from a clean clone with
        PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME; the README
        names the runs
-   * - A-3
-     - Supply ripple at a digital core's frequencies reaches the outputs
-       through the protection gates, which sit at VDD: 100 mV of 10 MHz on
-       VDD moves ISRC20 by 3.5% and ISNK2P5 by 2.9% peak to peak.
-     - minor (integration)
-     - Open. A quiet, filtered protection level is planned. The continuous
-       isolation cut gave each sunk loop a protection level of its own (100
-       kOhm and 1 pF from VPROT), which is not in the product.
-     - noise testbench, supply_rejection at 1 kHz and the 1 MHz figures
-       printed; no row at 1 MHz yet
    * - P-1
      - A catch path alone cannot hold a starved mirror drain, because the
        wound-up series device and the protection device tie MD to the pin.
