@@ -23,16 +23,16 @@ Every device is an sg13_hv MOSFET and every compensation capacitor a cap_cmim. E
    gd_div1  MD1 ─ MS1 ◄─ A_1  ─ MP1 ──► ISNK10
    gd_div2  MD2 ─ MS2 ◄─ A_2  ─ MP2 ──► ISNK5
    gd_div3  MD3 ─ MS3 ◄─ A_3  ─ MP3 ──► ISNK2P5
-            mirror drain, series, amp, protection (gate at VDD when enabled)
+            mirror drain, series, amp, protection (gate at VPROT, VDD filtered)
 
    gd_start  EN buffer, holds every series device off while EN is low
 ```
 
-A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series (an effective length of 30 um), which sets the mismatch of the 2.5 uA output. gd_array places the six groups in a 5 by 7 common centroid with MH3 at the centre and every group in point-symmetric pairs, with a dummy unit at each end of every row and a row of dummy devices above and below, on one VSS source mesh that joins the rest of VSS at one point. Each loop cell holds its amplifier, series device, protection device and Cc, and takes its mirror drain from the array as a port. Each sunk series device has a protection NMOS above it with its gate at VDD, which keeps the series device under 1.7 V and so out of impact ionization. MPS sits in its own n-well tied to its source.
+A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series (an effective length of 30 um), which sets the mismatch of the 2.5 uA output. gd_array places the six groups in a 5 by 7 common centroid with MH3 at the centre and every group in point-symmetric pairs, with a dummy unit at each end of every row and a row of dummy devices above and below, on one VSS source mesh that joins the rest of VSS at one point. Each loop cell holds its amplifier, series device, protection device and Cc, and takes its mirror drain from the array as a port. Each sunk series device has a protection NMOS above it with its gate at VPROT, which gd_start filters from VDD (two stages of 2.25 MOhm of rhigh and 0.8 pF), so that the series device stays under 1.7 V and out of impact ionization while VDD ripple stays off the pins. MPS sits in its own n-well tied to its source.
 
 ## Results
 
-Every figure below was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run` on a clean clone, which calls `make test` and so `signoff run` on signoff/guidor.toml for the whole circuit and the model and on the eight block configurations for the drawn cells), unless a paragraph names another run. In the whole-circuit runs every leaf is its drawn and extracted layout (capacitance only). The wiring between the blocks is not drawn, so `spice/guidor.sp` loads those nets with estimated capacitors, and the loops and noise testbenches put three times the estimate on every mirror drain. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
+Every figure below was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run` on a clean clone, which calls `make test` and so `signoff run` on signoff/guidor.toml for the whole circuit and the model and on the eight block configurations for the drawn cells), unless a paragraph names another run. The protection-level filter and the ISRC20 changes in gd_up and gd_ref landed after that run; the section Protection level filter gives what they changed, from the CI run of commit 5aad875. In the whole-circuit runs every leaf is its drawn and extracted layout (capacitance only). The wiring between the blocks is not drawn, so `spice/guidor.sp` loads those nets with estimated capacitors, and the loops and noise testbenches put three times the estimate on every mirror drain. The testbench wraps the whole circuit with the reference source (20 uA with 1 MOhm and 2 pF), an enable driven through 1 kOhm, and for each output a closed hv transmission gate to 5 pF and 1 kOhm to the bench voltage. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and bipolars wcs) and fast (ff, 3.6 V, 125 C, bcs). The ratio rows also run at 2.7 V and 3.6 V at every corner, and the 2.5 uA output at 125 C. Each ratio sweep runs the bench voltages 0.1 V past both ends of the window, so that the pin covers the whole window behind its switch.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -61,6 +61,7 @@ Every figure below was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/
 | Output pin current with EN low (project row) | at most 10 nA | 2.5 nA | fast | extracted | met |
 | Rms noise of each output, 1 Hz to 10 MHz, as a share of its current, every mirror drain at three times its estimated wire (project row) | at most 0.1% | 0.091% | fast | extracted | met |
 | Supply rejection of each output at 1 kHz (project row) | at most 0.01%/V | 0.0044%/V | fast | extracted | met |
+| Supply rejection of each output at 1 MHz (project row, CI run of commit 5aad875) | at most 0.5%/V | 0.41%/V | fast | extracted | met |
 
 The block configurations hold each drawn cell alone, extracted, in a testbench of its own, with the locked rows of gd_up and gd_div1 and one project row for each other cell:
 
@@ -82,16 +83,18 @@ The planted faults are caught: a shorted protection device in gd_down fails the 
 
 Each cell is drawn by one script in `layout/` with the kit's PCells. The four sunk loops share `layout/sink_loop.py`, and gd_ref and gd_start share `layout/channel.py`. In every loop cell the amplifier's matched pairs sit side by side in the same orientation, and the series and protection devices sit in a guard ring. In gd_up MPR and MPM are four units each in ABBA over BAAB with a dummy at each row end, and MPS sits in its own n-well tied to MD.
 
+The rows of gd_start, gd_up and gd_ref are from the CI run of commit 5aad875, the others from that of commit 35a8755.
+
 | Cell | Area | Wiring | DRC | LVS | LU.b worst | Wide-line spacing | VSS drop between units | Centroid offset |
 |---|---|---|---|---|---|---|---|---|
 | gd_array | 86369 um2 | 4734 fF | 0 errors | match | 17.6 um | 0 violations | 0.65 uV (at most 8 uV) | 0 um (at most 2 um) |
-| gd_up | 8437 um2 | 394 fF | 0 errors | match | 14.2 um | 0 violations | | |
-| gd_ref | 4514 um2 | 257 fF | 0 errors | match | 15.3 um | 0 violations | | |
+| gd_up | 8437 um2 | 381 fF | 0 errors | match | 14.2 um | 0 violations | | |
+| gd_ref | 4514 um2 | 252 fF | 0 errors | match | 15.3 um | 0 violations | | |
 | gd_down | 3091 um2 | 142 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_div1 | 2889 um2 | 131 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_div2 | 2848 um2 | 124 fF | 0 errors | match | 13.2 um | 0 violations | | |
 | gd_div3 | 5156 um2 | 128 fF | 0 errors | match | 13.2 um | 0 violations | | |
-| gd_start | 443 um2 | 24 fF | 0 errors | match | 6.1 um | 0 violations | | |
+| gd_start | 1892 um2 | 151 fF | 0 errors | match | 6.1 um | 0 violations | | |
 
 DRC and LVS are the kit's decks as signoff runs them. LU.b is at most 20 um everywhere. The last four columns come from `layout/rules.py`, the project's own measure of LU.b and of the wide-line spacing rules of the SG13G2 Layout Rules (sections 5.16, 5.17, 5.25 and 7.2.2), and of the array. The VSS drop is computed from the drawn metal of gd_array with the sheet and via resistances of the SG13G2 Process Specification (sections 2.13 and 2.14), at 2.5 uA in each of the 31 active units, because the extraction is capacitance only. The centroid offset is the largest distance in x or y between MNR's centroid and any other group's, from the drawn gate positions. About 2.4 pF of gd_array's wiring figure is the gates' own area, which Magic's extraction counts as poly over substrate on top of the device model's gate capacitance, so the extracted runs see VGN slower than it is. The pictures are `doc/*_layout.png`, written by `make pictures`.
 
@@ -115,7 +118,23 @@ The pin therefore carries 3.0% to 5.7% less than 20 uA, and every output is that
 
 ### Noise and supply rejection
 
-The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise), with every mirror drain's wire at three times its estimate. The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 1.97 nA (0.082%) at tt and 2.15 nA (0.091%) at fast. It is mostly MH3's own channel noise, and the design notes (section Loop gain and the 2.5 uA output's noise) give the runs that showed it. From 10 MHz to 100 MHz, which no row holds, each output carries a further 0.091% (ISRC20, slow) to 0.34% (ISNK2P5, fast). Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.42%/V to 4.5%/V at 1 MHz. Both come from the protection gates, which sit at VDD. The gate capacitance of each protection NMOS couples supply ripple into its sunk pin, and the column's protection device loads the up mirror's diode node, which MPM copies into ISRC20. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding VPROT at a quiet level cut the sunk outputs' figures at 1 MHz by 8 to 35 times and halved ISRC20's. The datasheet gives the figures for each output.
+The noise testbench runs `.noise` and `.ac` on the whole circuit at mid-window (sparse solver, because KLU gives wrong noise), with every mirror drain's wire at three times its estimate. The worst rms noise from 1 Hz to 10 MHz is on ISNK2P5, 1.97 nA (0.082%) at tt and 2.15 nA (0.091%) at fast. It is mostly MH3's own channel noise, and the design notes (section Loop gain and the 2.5 uA output's noise) give the runs that showed it. From 10 MHz to 100 MHz, which no row holds, each output carries a further 0.091% (ISRC20, slow) to 0.34% (ISNK2P5, fast). Each output's current change per volt of VDD rises at 20 dB a decade from 0.0006%/V to 0.0044%/V at 1 kHz to 0.42%/V to 4.5%/V at 1 MHz. In that run both came from the protection gates, which then sat at VDD. The gate capacitance of each protection NMOS coupled supply ripple into its sunk pin, and the column's protection device loaded the up mirror's diode node, which MPM copies into ISRC20. The protection gates now sit at a filtered level, and the section Protection level filter gives the figures since. The datasheet gives the figures for each output.
+
+### Protection level filter
+
+In the CI run of commit 5aad875 the protection gates sit at VPROT, which gd_start filters from its EN buffer through two stages of 2.25 MOhm of rhigh and 0.8 pF of cap_cmim, with a PMOS bypass that charges it at start-up. VPROT keeps 0.5% to 1.1% of VDD's ripple at 1 MHz, and its DC level is VDD, so DR-1 and the window's bottom are unchanged. In gd_up VCOL reaches its amplifier on Metal4 over the PMOS well and MPS is 50 um wide (was 100 um), and in gd_ref the column's protection device is 6 um by 2 um (was 12 um by 4 um), which keep VDD ripple out of ISRC20. Against the run of commit 35a8755:
+
+| Figure | 35a8755 | 5aad875 |
+|---|---|---|
+| Supply rejection at 1 MHz, every output and corner | 0.42%/V to 4.5%/V | 0.06%/V to 0.41%/V (ISRC20) |
+| Supply rejection at 10 MHz | not printed | 0.24%/V (ISNK20) to 13.9%/V (ISRC20) |
+| Start-up, from VDD reaching 2.7 V (tt, slow, fast) | 0, 0, 0 us | 0.77, 3.95, 0 us |
+| Output pin current with EN low, worst | 2.5 nA | 1.3 nA (0.5 nA at tt, where it was 0.001 nA) |
+| Other outputs on ISNK20's switch (tt, slow, fast) | 31%, 24%, 29% | 51%, 28%, 58% |
+| Other outputs on a starve through 1 kOhm | 26%, 21%, 28% | 30%, 20%, 36% |
+| Other outputs on a starve through a near short | 29%, 27%, 30% | 32%, 24%, 38% |
+
+The start-up is slower because VPROT charges through its filter, and the disturbances are larger because a pin's edge now moves the high-impedance VPROT, which recovers over microseconds instead of being driven back by the buffer. Every other row of the table above held within its limit in that run, and the whole-circuit sign-off ended SIGNOFF OPEN on the isolation rows of `signoff/pending` alone. The mismatch row read 0.16% (30 fixed-seed samples, which fall on other devices once devices are added).
 
 ### Disturbance between outputs
 
@@ -129,7 +148,7 @@ Each event has a testbench of its own: sink_switch opens one sunk output's load 
 | ISRC20's bench voltage pulled to VDD for 10 us and back | 0.032%, 0.026%, 0.033% | inside 0.1% throughout |
 | ISRC20's switch opens for 5 us and recloses | 0.078%, 0.083%, 0.067% | inside 0.1% throughout |
 
-They are the `*_excursion_pct` and `*_settle_us` figures of those testbenches in the same sign-off run. The sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench and a drawn cut (commit 2930731) that was taken out again because its detector has no hysteresis, so neither is in the product. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us.
+They are the `*_excursion_pct` and `*_settle_us` figures of those testbenches in the same sign-off run. The sunk cases have one cause. While a sunk pin is open or below compliance its amplifier winds up and its mirror drain falls towards 0 V, and when the pin returns the mirror device's channel charge at VDS near zero is returned to VGN, which every output shares. The reclosure also glitches the shared protection-gate node. A cure would hold a starved mirror drain near VGN through a catch path that only the amplifier's wind-up turns on. That path touches MD, not VGN, and it is later work beyond the specification; the design notes record a first study of it on scratch copies of the step testbench and a drawn cut (commit 2930731) that was taken out again because its detector has no hysteresis, so neither is in the product. A consumer that powers down below compliance, or switches its bias input, must therefore expect the other outputs to move by up to about 31% for up to about 3.2 us, and with the protection-level filter by up to 58% (fast) for up to 3.3 us.
 
 ### Operating modes
 
@@ -179,7 +198,7 @@ make model-map  # the model over supply and temperature, recorded in runs/model_
 
 `.ci/run` installs make, python3, python3-venv and ca-certificates with apt, checks the tools, and calls `make test`. It needs no standard input and no files in HOME, and it runs with the system Python alone on PATH.
 
-`make` from a fresh clone took 2 min 39 s (14 min 51 s of CPU) and `.ci/run` on a clean clone 20 min 6 s, both on 8 cores on 2026-12-26 with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (`make` at commit a58de48, `.ci/run` at commit 35a8755). `make` ends with an error, because the isolation rows in `signoff/pending` miss at tt. In the CI run the whole circuit's sign-off took 18 min 55 s, and the eight block configurations ran beside it, gd_array in 9 min 27 s (it redraws its layout for its planted fault) and the other seven in 3 min 10 s together.
+`make` from a fresh clone took 2 min 39 s (14 min 51 s of CPU) on 8 cores on 2026-12-26 with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, at commit a58de48, and ended with an error, because the isolation rows in `signoff/pending` miss at tt. `.ci/run` on a clean clone, the same way, took 20 min 6 s at commit 35a8755 and 24 min 35 s at commit 5aad875. In the second run the whole circuit's sign-off took 23 min 38 s (14.6 min of testbenches, then 9.0 min for its two planted faults, of which the model testbench at three corners is the longest), and the eight block configurations ran beside it, gd_array in 9 min 41 s (it redraws its layout for its planted fault) and the other seven in 3 min 45 s together. Both runs are over the 20 minutes aimed at.
 
 `make crossings` runs the ratio, loops and start-up testbenches (startup, enable, reference_late and reference_gap) at corners that cross the specification's ranges (slow process hot, fast process cold, fast and hot at 2.7 V, slow and cold at 3.6 V, and passives of the opposite corner), with every leaf extracted. It is not part of CI, and it records what it printed, failures too, in `runs/crossings.txt`. Its run of 2026-12-25, made while one startup testbench still held all four start-up events, met all 54 rows at the six corners, with a worst ratio error of 0.00051% (the fast, hot corner, at the 3.6 V end of its supply sweep), a worst phase margin of 77.3 deg (fast process cold) and a worst start-up of 4.80 us (slow process with fast passives).
 

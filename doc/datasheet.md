@@ -10,7 +10,8 @@ Each mirror device in GUIDOR works at exactly the drain voltage of its diode-con
 - Output current change across the window at most 0.00009%/V
 - Ratio error sigma of the 2.5 uA output 0.21% from mismatch, untrimmed
 - Phase margin of every loop 84 deg or more with its load and three times the estimated wire on every mirror drain
-- Every output settled before VDD reaches 2.7 V in a 10 us ramp, and within 5.2 us of EN returning high or of a late reference arriving
+- Every output settled within 4.0 us of VDD reaching 2.7 V in a 10 us ramp, and within 5.2 us of EN returning high or of a late reference arriving
+- Supply rejection 0.41%/V or better at 1 MHz, the protection gates on a filtered level
 - 134 uA from VDD at 3.3 V and 27 C, 0.017 uA or less with EN low
 - Output noise 0.091% rms or less from 1 Hz to 10 MHz
 - sg13_hv devices only, cap_cmim compensation, no trim and no clock
@@ -32,7 +33,7 @@ Each mirror device in GUIDOR works at exactly the drain voltage of its diode-con
    gd_div1  MD1 ─ MS1 ◄─ A_1  ─ MP1 ──► ISNK10
    gd_div2  MD2 ─ MS2 ◄─ A_2  ─ MP2 ──► ISNK5
    gd_div3  MD3 ─ MS3 ◄─ A_3  ─ MP3 ──► ISNK2P5
-            mirror drain, series, amp, protection (gate at VDD when enabled)
+            mirror drain, series, amp, protection (gate at VPROT, VDD filtered)
 
    gd_start  EN buffer, holds every series device off while EN is low
 ```
@@ -66,7 +67,7 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The 31 units sit i
 
 ## Electrical characteristics
 
-Every figure in this section was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run`, whose `make test` runs `signoff run signoff/guidor.toml`), which met every row of the specification and ended SIGNOFF OPEN on the project's isolation rows alone (see Load switching and a starved output). That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells, three times the estimate on every mirror drain in the loops and noise testbenches. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
+Every figure in this section was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run`, whose `make test` runs `signoff run signoff/guidor.toml`), which met every row of the specification and ended SIGNOFF OPEN on the project's isolation rows alone (see Load switching and a starved output). The protection-level filter and the ISRC20 changes landed after that run; the rows marked (5aad875) below, the application note on supply ripple and the paragraphs that name it give the figures that they changed, from the CI run of commit 5aad875. That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells, three times the estimate on every mirror drain in the loops and noise testbenches. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
@@ -87,22 +88,23 @@ Every figure in this section was made by the CI run of commit 35a8755 on 2026-12
 | Unity-gain frequency of each loop | | 0.43 | | 1.50 | MHz |
 | DC loop gain | | 67.7 | | 81.0 | dB |
 | Mirror drain against its loop's reference, every loop | whole window, 2.7 V and 3.6 V | 0.0008 | 0.23 | 0.38 | mV |
-| Start-up during a 10 us VDD ramp, to 0.5% | time from VDD reaching 2.7 V | 0 | 0 | 0 | us |
+| Start-up during a 10 us VDD ramp, to 0.5% (5aad875) | time from VDD reaching 2.7 V | 0 | 0.77 | 3.95 | us |
 | Restart after EN returns high, to 0.5% | | 3.04 | 3.15 | 3.49 | us |
 | Start-up with the reference arriving 10 us after VDD, to 0.5% | time from its arrival | 3.87 | 4.84 | 5.17 | us |
 | Restart after a 10 us interruption of the reference, to 0.5% | time from its return | 3.45 | 3.76 | 4.40 | us |
 | Settling after a 1 V output step, to 0.1% | | 0.052 | 0.082 | 0.092 | us |
 | Supply current | tt, 3.3 V, 27 C only | | 134 | | uA |
-| VDD current with EN low | from 5 us after EN falls | 0.0040 | 0.0054 | 0.017 | uA |
-| Output pin current with EN low | | 0.0002 | 0.0010 | 2.5 | nA |
+| VDD current with EN low (5aad875) | from 5 us after EN falls | 0.0059 | 0.0074 | 0.017 | uA |
+| Output pin current with EN low (5aad875) | | 0.47 | 0.51 | 1.3 | nA |
 | Output noise, ISNK2P5 (the worst), 1 Hz to 10 MHz | mid-window | 1.79 | 1.97 | 2.15 | nA rms |
 | Output noise as a share of the current, every output, 1 Hz to 10 MHz | mid-window | 0.026 | | 0.091 | % rms |
 | Output noise as a share of the current, every output, 10 MHz to 100 MHz | mid-window | 0.091 | | 0.34 | % rms |
 | Supply rejection at 1 kHz, every output | mid-window | 0.0006 | | 0.0044 | %/V |
-| Supply rejection at 1 MHz, every output | mid-window | 0.42 | | 4.5 | %/V |
+| Supply rejection at 1 MHz, every output (5aad875) | mid-window | 0.061 | | 0.41 | %/V |
+| Supply rejection at 10 MHz, every output (5aad875) | mid-window | 0.24 | | 13.9 | %/V |
 | Worst error of a plain cascode mirror of the same devices over GUIDOR's | same sweep, 2.7 V and 3.6 V | 17.5 | | 12874 | x |
 
-The supply current was simulated at tt only, because the specification states it there. The mismatch samples use fixed seeds at tt, so each sigma is an estimate from 30 samples, which scatters by about 13%. The model bench in the same run gave a largest difference of 0.00016% in ratio error between the Verilog-A model and the transistors at tt, and of 0.0067% in any output's current at any corner, on points that the fit did not use, and compliance edges within 3.2 mV of the transistors' at every corner. VDD reaches 2.7 V at 7.5 us (fast), 8.2 us (tt) and 10.0 us (slow) into the ramp, so every output is within 0.5% before VDD reaches 2.7 V, and the start-up row reads 0 us.
+The supply current was simulated at tt only, because the specification states it there. The mismatch samples use fixed seeds at tt, so each sigma is an estimate from 30 samples, which scatters by about 13%. The model bench in the same run gave a largest difference of 0.00016% in ratio error between the Verilog-A model and the transistors at tt, and of 0.0067% in any output's current at any corner, on points that the fit did not use, and compliance edges within 3.2 mV of the transistors' at every corner. VDD reaches 2.7 V at 7.5 us (fast), 8.2 us (tt) and 10.0 us (slow) into the ramp, so in that run every output was within 0.5% before VDD reached 2.7 V, and the start-up row read 0 us; with the protection-level filter it reads 0.77 us, 3.95 us and 0 us (tt, slow, fast).
 
 The noise testbench also prints each output's rms noise from 10 MHz to 100 MHz, which no row holds. It is larger than the band below 10 MHz, because the mirror's own channel noise reaches the pin above the loops' crossover (see the design notes, section Loop gain and the 2.5 uA output's noise). A consumer that integrates its bias over less than about 50 ns sees it.
 
@@ -156,9 +158,9 @@ The figures in this section and in the application notes come from the same CI r
 
 **Enabled.** With EN high every loop runs and the outputs follow I(IREF). GUIDOR starts by itself after the VDD ramp and needs no kick, because no loop has a dead or latched state while the reference is present.
 
-**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (2.5 nA or less). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.017 uA or less from 5 us after EN falls.
+**Power-down.** With EN low every series device is held off, the amplifier bias is off and the outputs are high impedance (1.3 nA or less from 5 us after EN falls, CI run of commit 5aad875; VPROT falls slowly through its filter). MNR still sinks the reference, so the IREF pin stays at its VGS and the source never floats. VDD draws 0.017 uA or less from 5 us after EN falls.
 
-**Start-up and restart.** During a 10 us VDD ramp the outputs are within 0.5% of their final values before VDD reaches 2.7 V at every corner. After EN returns high they are within 0.5% in 3.5 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
+**Start-up and restart.** During a 10 us VDD ramp the outputs are within 0.5% of their final values within 0.77 us, 3.95 us and 0 us (tt, slow, fast) of VDD reaching 2.7 V, because VPROT charges through its filter (CI run of commit 5aad875). After EN returns high they are within 0.5% in 3.5 us or less. Both restarts overshoot for about 2 us (see the start-up curves), because the mirror drains rise from 0 V and couple charge into VGN, which every output shares.
 
 **Reference late or interrupted.** If VDD comes up with EN high and no reference, and the reference arrives at 20 us, 10 us after VDD is up, the outputs are within 0.5% 4.8 us later at tt (3.9 us to 5.2 us over the corners). After a 10 us interruption of the reference they are within 0.5% 3.4 us to 4.4 us after it returns.
 
@@ -184,17 +186,19 @@ The figures in this section and in the application notes come from the same CI r
 | ISRC20's pin pulled to VDD for 10 us and back | 0.032%, 0.026%, 0.033% | inside 0.1% throughout |
 | ISRC20's switch opens for 5 us and recloses | 0.078%, 0.083%, 0.067% | inside 0.1% throughout |
 
-These figures come from the sink_switch, starve, short, overload and source_switch testbenches in the same run, and the curves above show the first two. A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 31% of disturbance for up to about 3.2 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
+These figures come from the sink_switch, starve, short, overload and source_switch testbenches in the same run, and the curves above show the first two. With the protection-level filter (CI run of commit 5aad875) a pin's edge moves the high-impedance VPROT, and the other outputs move by 51%, 28% and 58% on ISNK20's switch, 30%, 20% and 36% on a starve and 32%, 24% and 38% on a near short (tt, slow, fast), settling within 3.3 us. A consumer that switches or powers down its bias input must therefore allow the other outputs up to about 58% of disturbance for up to about 3.3 us. While a pin stays starved the other outputs hold their ratios. Keep the switches of the consumers closed while they convert, or switch them only while the other consumers are idle.
 
-**Supply ripple.** Each output's current change per volt of VDD rises at 20 dB a decade, which marks a capacitive path, from 1 kHz to 1 MHz. The noise testbench of the same run gives, at mid-window:
+**Supply ripple.** The protection gates sit at VPROT, which gd_start filters from VDD through two stages of 2.25 MOhm of rhigh and 0.8 pF of cap_cmim (corner 17 kHz to 44 kHz), with a bypass that charges it at start-up. In gd_up VCOL reaches its amplifier over the PMOS well and MPS is 50 um wide, so that little VDD ripple reaches ISRC20 through capacitance. The noise testbench of the CI run of commit 5aad875 gives, at mid-window:
 
-| Output | At 1 kHz (tt, slow, fast) | At 1 MHz (tt, slow, fast) |
-|---|---|---|
-| ISRC20 | 0.0018, 0.0019, 0.0028 %/V | 1.8, 1.9, 1.8 %/V |
-| ISNK20 | 0.0012, 0.0011, 0.0044 %/V | 1.3, 1.0, 4.5 %/V |
-| ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.42, 1.7, 4.1 %/V |
+| Output | At 1 kHz (tt, slow, fast) | At 1 MHz (tt, slow, fast) | At 10 MHz (tt, slow, fast) |
+|---|---|---|---|
+| ISRC20 | 0.0013, 0.0014, 0.0025 %/V | 0.38, 0.41, 0.41 %/V | 13.2, 13.3, 13.9 %/V |
+| ISNK20 | 0.0012, 0.0011, 0.0043 %/V | 0.089, 0.10, 0.073 %/V | 0.24, 0.33, 0.36 %/V |
+| ISNK10 | 0.0009, 0.0011, 0.0042 %/V | 0.088, 0.090, 0.093 %/V | 0.56, 0.59, 0.52 %/V |
+| ISNK5 | 0.0009, 0.0011, 0.0042 %/V | 0.064, 0.061, 0.086 %/V | 1.06, 1.03, 1.21 %/V |
+| ISNK2P5 | 0.0006, 0.0013, 0.0041 %/V | 0.19, 0.18, 0.19 %/V | 3.9, 4.0, 4.1 %/V |
 
-ISNK10 and ISNK5 lie between ISNK20 and ISNK2P5. The path is the protection gates, which sit at VDD while GUIDOR is enabled. The gate capacitance of each sunk output's protection NMOS couples supply ripple into its pin, and because every protection device is sized with its output current, the sunk outputs show nearly equal shares at fast. ISRC20 takes its share through the column's protection device, which loads the up mirror's diode node, and MPM copies that load into the output. ISRC20 is therefore 1.3 times ISNK20 at 1 MHz at tt, 1.8 times at slow and 0.4 times at fast. In scratch AC runs on the extracted circuit on 2026-12-25, outside the sign-off, holding the protection gates at a quiet level cut the sunk outputs' share at 1 MHz by 8 to 35 times and halved ISRC20's. Keep VDD ripple above 100 kHz low, or filter VDD, where a consumer needs its bias quiet at those frequencies.
+Before the filter (CI run of commit 35a8755) the 1 MHz figures were 0.42%/V to 4.5%/V. ISRC20 still follows VDD above 1 MHz, through its own PMOS mirror, whose gate line must follow VDD at those frequencies. Keep VDD ripple above 1 MHz low, or filter VDD, where a consumer needs ISRC20 quiet at those frequencies.
 
 **Beyond compliance.** Each output keeps its ratio well past its window. The model testbench finds the point at which the error reaches 0.05% (the compliance edge) from the transistors at every corner, at 2.7 V and 3.6 V from -40 C to 125 C. A sunk output holds down to a pin voltage of 0.62 V to 0.84 V, and ISRC20 up to VDD-0.82 V to VDD-0.59 V, depending on the corner, supply and temperature, so the window end nearer each output's own rail has at least 0.56 V of margin. Past the edge the current falls towards zero as the pin reaches its own rail. Towards the other rail no edge is found up to the rail in the same sweeps.
 
@@ -211,7 +215,7 @@ Every cell is drawn with the kit's PCells by one short script, and passes the ki
 | gd_div1 | 2889 um2 | 0 errors | match |
 | gd_div2 | 2848 um2 | 0 errors | match |
 | gd_div3 | 5156 um2 | 0 errors | match |
-| gd_start | 443 um2 | 0 errors | match |
+| gd_start | 1892 um2 | 0 errors | match |
 
 In gd_array the 31 units form a 5 by 7 common centroid, with MH3 at the centre and every group in point-symmetric pairs, so every group's centroid lies on MNR's. A dummy unit stands at each end of every row and a row of dummy devices above and below the array. The VSS return is a TopMetal1 mesh with a via stack at every unit, and it joins VSS at one point. The largest VSS drop between two active units, computed from the drawn metal and the SG13G2 Process Specification's sheet and via resistances, is 0.65 uV at 2.5 uA a unit. In gd_up MPR and MPM are four units each in ABBA over BAAB, and MPS sits in its own n-well tied to its source. In every loop cell the amplifier's matched pairs sit side by side in the same orientation.
 
