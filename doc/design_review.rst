@@ -7,7 +7,8 @@ R2-3, a review of the first cut, which ran short transients of the whole
 circuit, added cases C-1 to C-5, and a review of the signed-off design with
 its core drawn added cases D-1 to D-4. A review of the design with every
 leaf drawn and extracted added cases A-1 to A-4, and two reviews of the isolation work added cases
-P-1 and P-4, I-1 to I-5 and Q-1 to Q-5. The findings of the plan reviews were
+P-1 and P-4, I-1 to I-5 and Q-1 to Q-5. A check of the datasheet against
+the circuit added case S-1. The findings of the plan reviews were
 calculated from the kit's model files. The table gives the case, the fix and
 the run that covers it. A run
 named here is a testbench of the ``guidor`` sign-off configuration, run by
@@ -374,3 +375,10 @@ named here is a testbench of the ``guidor`` sign-off configuration, run by
        outputs dropped below half their copy for 13 ns at most on the step
        down.
      - not in the product
+   * - S-1
+     - The step figure predated the protection-level filter. A step from
+       the window's bottom lifts VPROT above VDD and settles more slowly.
+     - minor (stretch row)
+     - Figure re-measured, placement stated.
+     - step testbench (step_settle), which starts at the bottom only at
+       2.7 V
