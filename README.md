@@ -50,7 +50,7 @@ Every figure below was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/
 | Model's compliance edges against the transistors' (project row) | within 20 mV | 3.2 mV | slow | model and transistors | met |
 | Margin of the model's edges outside the window (project row) | at least 0 mV | 561 mV | slow | model | met |
 | Stretch: systematic ratio error | at most 0.01% | 0.00051% | fast, 3.6 V | extracted | met |
-| Stretch: settling after a 1 V output step (CI run of this commit) | at most 2 us | 0.136 us | fast | extracted | met |
+| Stretch: settling after a 1 V output step (CI run of commit b6ab121) | at most 2 us | 0.136 us | fast | extracted | met |
 | Restart after EN returns high (project row) | at most 20 us | 3.49 us | fast | extracted | met |
 | Start-up with the reference arriving 10 us after VDD is up (project row) | at most 20 us | 5.17 us | slow | extracted | met |
 | Restart after a 10 us interruption of the reference (project row) | at most 20 us | 4.40 us | fast | extracted | met |
