@@ -67,7 +67,7 @@ A unit (U) is three sg13_hv_nmos of 30 um by 10 um in series. The 31 units sit i
 
 ## Electrical characteristics
 
-Every figure in this section was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run`, whose `make test` runs `signoff run signoff/guidor.toml`), which met every row of the specification and ended SIGNOFF OPEN on the project's isolation rows alone (see Load switching and a starved output). The protection-level filter and the ISRC20 changes landed after that run; the rows marked (5aad875) below, the application note on supply ripple and the paragraphs that name it give the figures that they changed, from the CI run of commit 5aad875, and the row marked (b6ab121) gives the step settling from the CI run of commit b6ab121. That run simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells, three times the estimate on every mirror drain in the loops and noise testbenches. Its testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
+Every figure in this section was made by the CI run of commit 35a8755 on 2026-12-26 (`.ci/run`, whose `make test` runs `signoff run signoff/guidor.toml`), which met every row of the specification and ended SIGNOFF OPEN on the project's isolation rows alone (see Load switching and a starved output). The protection-level filter and the ISRC20 changes landed after that run; the rows marked (5aad875) below, the application note on supply ripple and the paragraphs that name it give the figures that they changed, from the CI run of commit 5aad875, and the row marked (b6ab121) gives the step settling from the CI run of commit b6ab121. Each of these runs simulates the whole circuit as transistors in ngspice, with every cell from its drawn and extracted layout (capacitance only) and estimated loads on the wiring between the cells, three times the estimate on every mirror drain in the loops and noise testbenches. Their testbenches load each output through a closed hv transmission gate, 5 pF and 1 kOhm to the bench voltage. Min and Max are taken over the corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C), with the ratio rows also at 2.7 V and 3.6 V at every corner and at 125 C. Typ is tt at 3.3 V and 27 C. The ratio error is I_k / (n_k x I(IREF)) - 1, with I(IREF) the current measured at the pin, and each ratio figure is the largest absolute error over the output's whole window.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
